@@ -73,10 +73,10 @@ Vwh whost_src 0 pwl(0 0 200n 0 200.2n {vdd} 300n {vdd} 300.2n 0 550n 0 550.2n {v
 Rwh whost_src whost 1k
 
 * HOST BIAS
-* 2 uA while busy, turned on through a 50 ns filter, 50 MOhm source impedance
+* 5 uA while busy, turned on through a 50 ns filter, 50 MOhm source impedance
 Rbf busy bias_on 50k
 Cbf bias_on 0 1p
-Bbias vdd ibias I = 2u * max(0, min(1, v(bias_on)/{vdd}))
+Bbias vdd ibias I = 5u * max(0, min(1, v(bias_on)/{vdd}))
 Rbias ibias 0 50meg
 
 * LOGIC

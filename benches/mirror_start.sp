@@ -5,7 +5,7 @@ Vro ro_src 0 pwl(0 0 10n 0 10.1n {vdd})
 Rro ro_src ro_en 1k
 Rbf ro_src bias_on 50k
 Cbf bias_on 0 1p
-Bbias vdd ibias I = 2u * max(0, min(1, v(bias_on)/{vdd}))
+Bbias vdd ibias I = 5u * max(0, min(1, v(bias_on)/{vdd}))
 Rbias ibias 0 50meg
 * code 16 and the precharge off
 Vc4 code4 0 {vdd}

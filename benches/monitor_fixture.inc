@@ -59,11 +59,11 @@ Vwh whost_src 0 0
 Rwh whost_src whost 1k
 
 * HOST BIAS
-* 2 uA while busy, turned on through a 50 ns filter, 50 MOhm source impedance
+* 5 uA while busy, turned on through a 50 ns filter, 50 MOhm source impedance
 Vbusy busy 0 0
 Rbf busy bias_on 50k
 Cbf bias_on 0 1p
-Bbias vdd ibias I = 2u * max(0, min(1, v(bias_on)/{vdd}))
+Bbias vdd ibias I = 5u * max(0, min(1, v(bias_on)/{vdd}))
 Rbias ibias 0 50meg
 
 * HOST BITLINES

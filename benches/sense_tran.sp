@@ -4,7 +4,7 @@ Ven en 0 {vdd}
 * rbl falls by 0.9 V in 12 ns, the deasserted discharge slope, through 1 kOhm
 Vrbl rbl_src 0 pwl(0 {vdd} 5n {vdd} 17n {vdd - 0.9})
 Rrbl rbl_src rbl 1k
-xsense rbl en en sns wlg vdd 0 rrm_sense
+xsense rbl en en pd_n sns wlg vdd 0 rrm_sense
 xrestore sns en pd_n clk_ro vdd 0 rrm_restore
 * wordline driver input as the wlg load
 xwlg_p wlg_b wlg vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
