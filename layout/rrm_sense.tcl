@@ -232,13 +232,6 @@ pin vdd [expr {($x_left + $x_right) / 2.0}] [expr {$y_vdd + 0.15}]
 pin vss [expr {($x_left + $x_right) / 2.0}] [expr {$y_vss - 0.15}]
 
 # OUTPUT
-select top cell
-drc check
-drc catchup
-puts "DRC [drc list count total]"
-foreach {why boxes} [drc listall why] {
-    puts "DRC $why ([llength $boxes]) [lmap v [lindex $boxes 0] {magic::i2u $v}]"
-}
 file mkdir build/layout
 gds write build/layout/rrm_sense.gds
 quit -noprompt
