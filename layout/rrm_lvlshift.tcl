@@ -37,9 +37,9 @@ set devices {
 
 # ROUTING PLAN
 # Tracks (metal2) of each channel from the row outwards; nets on one track do not overlap.
-set tracks(bottom) {vss a b en_h en_hb en_n}
-set tracks(middle) {en_n en a en_h b vdd vddh}
-set tracks(top)    {vddh {wake vmax} a b en_h en_hb en_n vdd}
+set tracks(bottom) {vss {a en_n} b en_h en_hb}
+set tracks(middle) {en_n {en vddh} a en_h {b vdd}}
+set tracks(top)    {vddh {wake vmax} {a en_hb} {b en_n} en_h vdd}
 set pitch 0.6
 
 set cell rrm_lvlshift
@@ -117,7 +117,7 @@ set xinv 1.5
 set xcolumn(en_n) 3.7
 set xouter0 4.6
 
-# thick NMOS row
+# thick NMOS row, then the columns that join the channels
 set x [expr {$xouter0 + 0.7}]
 foreach name [row_of n] {
     lassign $dev($name,bbox) x0 y0 x1 y1
@@ -125,11 +125,15 @@ foreach name [row_of n] {
     place $name [expr {$x - $x0}] [expr {-$cy0}]
     set x [expr {$x + $x1 - $x0 + $gap}]
 }
+foreach net {a b en_h en_hb vdd vddh} {
+    set xcolumn($net) $x
+    set x [expr {$x + 0.8}]
+}
 place invn $xinv [expr {-[lindex $dev(invn,cont) 1]}]
 set ygate [lindex [span [row_of n] gate 3] end]
 set ymiddle [expr {$ygate + 0.5}]
 
-# PMOS rows, vddh well then the spine of columns then the vmax well
+# PMOS rows, vddh well then vmax well
 set ywell0 [expr {$ymiddle + ([llength $tracks(middle)] - 1) * $pitch + 0.6}]
 set reach 0
 foreach name [concat [row_of h] [row_of m] invp] {
@@ -147,12 +151,7 @@ foreach name [row_of h] {
 }
 set xwell(vddh,1) [expr {$x - $gap + 0.6}]
 
-set x [expr {$xwell(vddh,1) + 1.2}]
-foreach net {a b en_h en_hb vdd vddh} {
-    set xcolumn($net) $x
-    set x [expr {$x + 0.8}]
-}
-set xwell(vmax,0) [expr {max($x + 0.6, $xwell(vddh,1) + 2.9)}]
+set xwell(vmax,0) [expr {$xwell(vddh,1) + 2.9}]
 set x [expr {$xwell(vmax,0) + 0.6}]
 foreach name [row_of m] {
     lassign $dev($name,bbox) x0 y0 x1 y1
@@ -248,7 +247,7 @@ foreach key [array names pins] {
     lassign [split $key ,] channel net
     set xs [lsort -real $pins($key)]
     set yt $ytrack($channel,$net)
-    rect m2 [expr {[lindex $xs 0] - 0.2}] [expr {$yt - 0.15}] [expr {[lindex $xs end] + 0.2}] [expr {$yt + 0.15}]
+    rect m2 [expr {[lindex $xs 0] - 0.2}] [expr {$yt - 0.19}] [expr {[lindex $xs end] + 0.2}] [expr {$yt + 0.19}]
 }
 
 # PORTS
