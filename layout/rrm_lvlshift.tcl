@@ -37,12 +37,14 @@ set devices {
 
 # ROUTING PLAN
 # Tracks (metal2) of each channel from the row outwards; nets on one track do not overlap.
-set tracks(bottom) {vss {a en_n} b en_h en_hb}
-set tracks(middle) {en_n {en vddh} a en_h {b vdd}}
-set tracks(top)    {vddh {wake vmax} {a en_hb} {b en_n} en_h vdd}
+set tracks(bottom) {vss {a b en_hb} en_h}
+set tracks(middle) {{en_n vdd} a {en b vddh} en_h}
+set tracks(top)    {vddh {wake vmax} {a en_h} {b en_hb} vdd}
 set pitch 0.6
 
 set cell rrm_lvlshift
+load $cell
+units internal
 snap internal
 
 proc rect {layer x0 y0 x1 y1} {
@@ -80,13 +82,13 @@ foreach {name type size row drain gate source} $devices {
     popstack
 }
 
-load $cell
-
 # PLACEMENT
 # NMOS contacts line up at y = 0 and PMOS contacts at y = ytop, so every source and drain
-# leaves its row straight into the outer channel. Rows are placed left to right with a
-# 0.8 um gap.
-set gap 0.8
+# leaves its row straight into the outer channel. The NMOS row and the vddh well share
+# slots 2.2 um apart, which puts each latch PMOS above the NMOS on its node.
+set slot 2.2
+set slots(n) {hold 0 downa 1 downb 2 hn 3 bn 5}
+set slots(h) {wake 0 wakeh 1 upa 2 upb 3 hp 4}
 proc place {name x y} {
     global cell dev
     getcell ${cell}_$name child 0 0 parent ${x}um ${y}um
@@ -112,28 +114,21 @@ proc span {names key index} {
     return [lsort -real $values]
 }
 
-# inverter, then the outer ring and the columns between them
+# inverter, then the outer ring
 set xinv 1.5
-set xcolumn(en_n) 3.7
 set xouter0 4.6
+set xwell(vddh,0) [expr {$xouter0 + 1.2}]
+set xslot [expr {$xwell(vddh,0) + 0.6 - [lindex $dev([lindex $slots(h) 0],bbox) 0]}]
 
-# thick NMOS row, then the columns that join the channels
-set x [expr {$xouter0 + 0.7}]
-foreach name [row_of n] {
-    lassign $dev($name,bbox) x0 y0 x1 y1
-    lassign $dev($name,cont) c0 cy0
-    place $name [expr {$x - $x0}] [expr {-$cy0}]
-    set x [expr {$x + $x1 - $x0 + $gap}]
-}
-foreach net {a b en_h en_hb vdd vddh} {
-    set xcolumn($net) $x
-    set x [expr {$x + 0.8}]
+# thick NMOS row
+foreach {name index} $slots(n) {
+    place $name [expr {$xslot + $index * $slot}] [expr {-[lindex $dev($name,cont) 1]}]
 }
 place invn $xinv [expr {-[lindex $dev(invn,cont) 1]}]
 set ygate [lindex [span [row_of n] gate 3] end]
 set ymiddle [expr {$ygate + 0.5}]
 
-# PMOS rows, vddh well then vmax well
+# PMOS rows
 set ywell0 [expr {$ymiddle + ([llength $tracks(middle)] - 1) * $pitch + 0.6}]
 set reach 0
 foreach name [concat [row_of h] [row_of m] invp] {
@@ -142,28 +137,35 @@ foreach name [concat [row_of h] [row_of m] invp] {
 }
 set ytop [expr {$ywell0 + 0.55 + $reach}]
 
-set xwell(vddh,0) [expr {$xouter0 + 1.2}]
-set x [expr {$xwell(vddh,0) + 0.6}]
-foreach name [row_of h] {
-    lassign $dev($name,bbox) x0 y0 x1 y1
-    place $name [expr {$x - $x0}] [expr {$ytop - [lindex $dev($name,cont) 3]}]
-    set x [expr {$x + $x1 - $x0 + $gap}]
+foreach {name index} $slots(h) {
+    place $name [expr {$xslot + $index * $slot}] [expr {$ytop - [lindex $dev($name,cont) 3]}]
 }
-set xwell(vddh,1) [expr {$x - $gap + 0.6}]
+set xwell(vddh,1) [expr {[lindex [span [row_of h] bbox 2] end] + 0.6}]
 
 set xwell(vmax,0) [expr {$xwell(vddh,1) + 2.9}]
 set x [expr {$xwell(vmax,0) + 0.6}]
 foreach name [row_of m] {
     lassign $dev($name,bbox) x0 y0 x1 y1
     place $name [expr {$x - $x0}] [expr {$ytop - [lindex $dev($name,cont) 3]}]
-    set x [expr {$x + $x1 - $x0 + $gap}]
+    set x [expr {$x + $x1 - $x0 + 0.8}]
 }
-set xwell(vmax,1) [expr {$x - $gap + 0.6}]
+set xwell(vmax,1) [expr {$x - 0.2}]
 place invp $xinv [expr {$ytop - [lindex $dev(invp,cont) 3]}]
 
+# COLUMN PLACES
+# Each column runs over the device that it serves.
+foreach {net name} {a downa b downb en_h hn en_hb bn} {
+    set xcolumn($net) [expr {[lindex $dev($name,cont) 0] + 0.085}]
+}
+foreach {net name} {vdd selh vddh sell} {
+    lassign $dev($name,gate) x0 y0 x1 y1
+    set xcolumn($net) [expr {($x0 + $x1) / 2}]
+}
+
 # WELLS AND RINGS
-# Both thick wells carry an n+ tap ring on their own net. The p+ ring on vss encloses the
-# whole thick group and stays 1.2 um off the wells; hvnwell.8 keeps the wells 2 um apart.
+# Both thick wells carry an n+ tap ring on their own net, and the p+ ring on vss encloses
+# the whole thick group 1.2 um off the wells. The vddh and vmax wells end 2.07 um apart,
+# just over the 2 um that nwell.8 asks of HV wells on different nets.
 set ywell1 [expr {$ytop + 0.6}]
 foreach net {vddh vmax} {
     box $xwell($net,0)um ${ywell0}um $xwell($net,1)um ${ywell1}um
@@ -218,12 +220,27 @@ proc stub {channel net x y0 y1} {
 foreach {name type size row drain gate source} $devices {
     set outer [expr {[string index $row end] eq "n" ? "bottom" : "top"}]
     lassign $dev($name,cont) x0 y0 x1 y1
-    stub $outer $drain [expr {$x0 + 0.085}] $y0 $y1
+    if {[string index $row 0] ne "t"} {stub $outer $drain [expr {$x0 + 0.085}] $y0 $y1}
     stub $outer $source [expr {$x1 - 0.085}] $y0 $y1
     lassign $dev($name,gate) x0 y0 x1 y1
     set yc [expr {($y0 + $y1) / 2}]
     stub middle $gate [expr {($x0 + $x1) / 2}] $yc $yc
 }
+
+# INVERTER OUTPUT
+# The inverter drains meet in metal2 beside the gates, so en_n, which the long thin PMOS
+# charges, stays in the middle channel and needs no column.
+foreach name {invn invp} {
+    lassign $dev($name,cont) x0 y0 x1 y1
+    set xdrain($name) [expr {$x0 + 0.085}]
+    set ydrain($name) [expr {($y0 + $y1) / 2}]
+    box [expr {$xdrain($name) - 0.13}]um [expr {$ydrain($name) - 0.13}]um \
+        [expr {$xdrain($name) + 0.13}]um [expr {$ydrain($name) + 0.13}]um
+    sky130::via1_draw
+}
+rect m2 [expr {$xdrain(invp) - 0.13}] [expr {$ydrain(invn) - 0.13}] [expr {$xdrain(invp) + 0.13}] [expr {$ydrain(invp) + 0.13}]
+rect m2 [expr {$xdrain(invp) - 0.13}] [expr {$ydrain(invn) - 0.13}] [expr {$xdrain(invn) + 0.13}] [expr {$ydrain(invn) + 0.13}]
+lappend pins(middle,en_n) $xdrain(invp)
 
 # COLUMNS
 # A net that meets more than one channel climbs a metal3 column with a via2 on each track.
