@@ -43,7 +43,7 @@ set tracks(top)    {vddh {wake vmax} {a en_h} {b en_hb} vdd}
 set pitch 0.6
 
 set cell rrm_lvlshift
-load $cell
+load $cell -silent
 units internal
 snap internal
 
