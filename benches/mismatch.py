@@ -13,7 +13,7 @@ from readring.ngspice import run  # noqa: E402
 
 ROOT = Path.cwd()
 SEEDS = range(101, 121)
-CODE = 19
+CODE = 10
 WORKERS = 4
 
 BODY = """
