@@ -1,0 +1,37 @@
+# Bitline switch length
+
+The bitline switch rrm_blsw is a thick-oxide transmission gate on each of bl and blb. Its length is chosen between the device minimum of 0.5 um and 1 um. Three budgets set it: at most 3 kOhm at VDD - 0.2 V, at most 60 fF added to rbl, and at most 0.3 nA of off leakage per gate at ff_hot, inside the 1 nA bitline row. We now use 0.6 um, with 3 um of NMOS and 9 um of PMOS in each gate.
+
+## How the sizes follow
+
+At VDD 1.98 V with VDDH 2.97 V (the supply crossing) the NMOS is nearly off at VDD - 0.2 V, so the PMOS width is set there. The NMOS width is then set at ss_cold, where both devices conduct. We sized both points for about 2.4 kOhm, which keeps 20% margin to the limit.
+
+The load falls with the length because a shorter device needs less width for the same on-resistance. The leakage rises, because the thick-oxide devices leak much more at 0.5 um than at 0.6 um at ff_hot. At 1 um the old sizes (6 um and 14 um) leaked only 0.045 nA, which left far more margin than the row needs, while the load was 30% over its budget.
+
+## Candidates
+
+Every figure below is from the testbenches on the schematic, run one at a time as `signoff sim signoff/readringmonitor.toml BENCH --corner C`. The on-resistance is from `blsw_ron` at ss_cold and from `blsw_ron_cross` (ss_cold), the load is the range of `blsw_ron.c_rbl_ff` over those runs and `blsw_ron` at ff_hot, and the leakage is `leakage.bitline_na` at ff_hot.
+
+| Length (um) | NMOS / PMOS (um) | R_on, ss_cold (kOhm) | R_on, crossing (kOhm) | Load on rbl (fF) | Bitline leakage, ff_hot (nA) |
+|---|---|---|---|---|---|
+| 1.0 | 6 / 14 | 2.49 | 2.73 | 82.2 to 88.8 | 0.045 |
+| 0.8 | 4 / 12.5 | 2.49 | 2.47 | 58.1 to 62.0 | 0.044 |
+| 0.6 | 3 / 9 | 2.32 | 2.42 | 35.2 to 36.9 | 0.068 |
+| 0.5 | 2 / 7 | 2.33 | 2.43 | 23.8 to 24.9 | 0.171 |
+
+At 0.8 um the load is still over budget at ff_hot. At 0.5 um the load is lowest, but one gate leaks 0.17 nA, over half of its 0.3 nA share, and 0.5 um is the device minimum, which the architecture excludes. At 0.6 um the gate leaks a quarter of its share and the load keeps 23 fF for the layout's wiring.
+
+## Chosen sizes
+
+With 3 um and 9 um at 0.6 um, the schematic gives the following figures. The well selector and the device that holds the well at vdd while on are unchanged (0.42 um at 1 um).
+
+| Row | Bench | Corners | Result | Limit |
+|---|---|---|---|---|
+| switch_on_resistance | blsw_ron | tt, ss_cold, ff_hot, sf_cold, fs_hot | 1.45, 2.32, 1.20, 1.88, 1.33 kOhm | at most 3 kOhm |
+| switch_on_resistance_crossing | blsw_ron_cross | ss_cold | 2.42 kOhm | at most 3 kOhm |
+| switch_load | blsw_ron | tt, ss_cold, ff_hot, sf_cold, fs_hot | 36.5, 35.2, 36.6, 34.4, 36.8 fF | at most 60 fF |
+| bitline_leakage | leakage | ff_hot | 0.068 nA | at most 1 nA |
+| sequencing_enable | supply_seq | ss_cold, ff_hot | 0.114, 0.075 V | at most 0.3 V |
+| sequencing_bitline | supply_seq | ss_cold, ff_hot | 0.44, 0.57 nA | at most 5 nA |
+
+The whole-monitor benches (trim, calibrate, readout) were not rerun with the new sizes. The lighter rbl makes the ring faster at every code, so the calibrated codes will move.
