@@ -10,7 +10,7 @@ The load falls with the length because a shorter device needs less width for the
 
 ## Candidates
 
-Every figure below is from the testbenches on the schematic, run one at a time as `signoff sim signoff/readringmonitor.toml BENCH --corner C`. The on-resistance is from `blsw_ron` at ss_cold and from `blsw_ron_cross` (ss_cold), the load is the range of `blsw_ron.c_rbl_ff` over those runs and `blsw_ron` at ff_hot, and the leakage is `leakage.bitline_na` at ff_hot.
+Every figure below is from the testbenches on the schematic, run one at a time as `signoff sim signoff/readringmonitor.toml BENCH --corner C`. The on-resistance is from `blsw_ron` at ss_cold and from `blsw_ron_cross` (ss_cold), the load is the range of `blsw_ron.c_rbl_ff` over those runs and `blsw_ron` at ff_hot, and the leakage is `leakage.bitline_na` at ff_hot. Each candidate was one device per switch, not yet split into fingers.
 
 | Length (um) | NMOS / PMOS (um) | R_on, ss_cold (kOhm) | R_on, crossing (kOhm) | Load on rbl (fF) | Bitline leakage, ff_hot (nA) |
 |---|---|---|---|---|---|
@@ -19,19 +19,30 @@ Every figure below is from the testbenches on the schematic, run one at a time a
 | 0.6 | 3 / 9 | 2.32 | 2.42 | 35.2 to 36.9 | 0.068 |
 | 0.5 | 2 / 7 | 2.33 | 2.43 | 23.8 to 24.9 | 0.171 |
 
-At 0.8 um the load is still over budget at ff_hot. At 0.5 um the load is lowest, but one gate leaks 0.17 nA, over half of its 0.3 nA share, and 0.5 um is the device minimum, which the architecture excludes. At 0.6 um the gate leaks a quarter of its share and the load keeps 23 fF for the layout's wiring.
+At 0.8 um the load is still over budget at ff_hot. At 0.5 um the load is lowest, but one gate leaks 0.17 nA, over half of its 0.3 nA share, and the architecture asks for a length above the 0.5 um minimum. At 0.6 um the gate leaks under a quarter of its share and the load keeps 23 fF for the layout's wiring.
 
 ## Chosen sizes
 
-With 3 um and 9 um at 0.6 um, the schematic gives the following figures. The well selector and the device that holds the well at vdd while on are unchanged (0.42 um at 1 um).
+The layout draws each device as two fingers (1.5 um NMOS and 4.5 um PMOS each) with rbl on the shared strip, and the schematic now gives the same fingers with m = 2 and the drawn junctions. The narrower fingers raise the on-resistance by about 2% and the leakage from 0.068 to 0.10 nA against the single devices above. The well selector and the device that holds the well at vdd while on are unchanged (0.42 um at 1 um). With these sizes the schematic gives the following figures.
 
 | Row | Bench | Corners | Result | Limit |
 |---|---|---|---|---|
-| switch_on_resistance | blsw_ron | tt, ss_cold, ff_hot, sf_cold, fs_hot | 1.45, 2.32, 1.20, 1.88, 1.33 kOhm | at most 3 kOhm |
-| switch_on_resistance_crossing | blsw_ron_cross | ss_cold | 2.42 kOhm | at most 3 kOhm |
-| switch_load | blsw_ron | tt, ss_cold, ff_hot, sf_cold, fs_hot | 36.5, 35.2, 36.6, 34.4, 36.8 fF | at most 60 fF |
-| bitline_leakage | leakage | ff_hot | 0.068 nA | at most 1 nA |
+| switch_on_resistance | blsw_ron | tt, ss_cold, ff_hot, sf_cold, fs_hot | 1.47, 2.38, 1.21, 1.88, 1.36 kOhm | at most 3 kOhm |
+| switch_on_resistance_crossing | blsw_ron_cross | ss_cold | 2.46 kOhm | at most 3 kOhm |
+| switch_load | blsw_ron | tt, ss_cold, ff_hot, sf_cold, fs_hot | 34.4, 33.1, 34.6, 32.4, 34.7 fF | at most 60 fF |
+| bitline_leakage | leakage | ff_hot | 0.10 nA | at most 1 nA |
 | sequencing_enable | supply_seq | ss_cold, ff_hot | 0.114, 0.075 V | at most 0.3 V |
-| sequencing_bitline | supply_seq | ss_cold, ff_hot | 0.44, 0.57 nA | at most 5 nA |
+| sequencing_bitline | supply_seq | ss_cold, ff_hot | 0.40, 0.52 nA | at most 5 nA |
 
-The whole-monitor benches (trim, calibrate, readout) were not rerun with the new sizes. The lighter rbl makes the ring faster at every code, so the calibrated codes will move.
+## Extracted switch
+
+With the drawn cell in the models configuration (a `[[cell]]` entry for rrm_blsw with its GDS) the same benches simulate Magic's extraction, which adds 5.4 fF of wiring to rbl.
+
+| Row | Bench | Corner | Extracted |
+|---|---|---|---|
+| bitline_leakage | leakage | ff_hot | 0.10 nA |
+| switch_on_resistance | blsw_ron | tt | 1.47 kOhm |
+| switch_load | blsw_ron | tt, ff_hot | 39.8, 40.0 fF |
+| switch_on_resistance_crossing | blsw_ron_cross | ss_cold | 2.46 kOhm |
+
+The whole-monitor benches (trim, calibrate, readout, power) were not rerun with the new sizes. The lighter rbl makes the ring faster at every code, so the calibrated codes will move.
