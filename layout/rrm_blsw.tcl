@@ -1,8 +1,6 @@
-# Bitline switch rrm_blsw, drawn from the kit's device generators.
-
 # SIZES
 set switch_l 0.6
-set switch_nf 2
+set switch_nf 2    ;# even, so that bl takes both outer strips
 set nmos_w 3
 set pmos_w 9
 set select_w 0.42
@@ -41,7 +39,7 @@ set top_y [expr {$pgate_y + 0.9}]
 set tap_y -1.9
 
 # HELPERS
-# Every x below is measured outward from the centre line; side is -1 for bl, +1 for blb.
+# Every x below is measured outward from the centre line. The side is -1 for bl and +1 for blb.
 proc rect {side layer x1 y1 x2 y2} {
     set a [expr {$side * $x1}]
     set b [expr {$side * $x2}]
@@ -151,7 +149,7 @@ rect 1 m1 -$gate_end [expr {$pgate_y - 0.145}] $gate_end [expr {$pgate_y + 0.145
 rect 1 m1 -[expr {$vdd_x + 0.115}] $top_y [expr {$vdd_x + 0.115}] [expr {$top_y + 0.3}]
 
 # Substrate tap row under the NMOS
-set tap_end [expr {$well_right}]
+set tap_end $well_right
 rect 1 mvpsd -$tap_end [expr {$tap_y - 0.21}] $tap_end [expr {$tap_y + 0.21}]
 rect 1 mvpsc -[expr {$tap_end - 0.2}] [expr {$tap_y - 0.085}] [expr {$tap_end - 0.2}] [expr {$tap_y + 0.085}]
 rect 1 li -[expr {$tap_end - 0.12}] [expr {$tap_y - 0.085}] [expr {$tap_end - 0.12}] [expr {$tap_y + 0.085}]
