@@ -15,3 +15,7 @@ We cut the devices to 6 um and 14 um, which keeps at least 17% on-resistance mar
 ## After the well keeper
 
 Once a third device held each switch well at vdd while the switch is on (note "Short-window calibration three codes off at ss_cold"), the well no longer floats in series with the PMOS junctions, and the measured load rose to 80 to 89 fF over the corners. The row stays unmet.
+
+## At 0.6 um length
+
+The switch now uses 0.6 um with 3 um of NMOS and 9 um of PMOS, drawn as two fingers each, and adds 32 to 35 fF to rbl on the schematic and 40 fF extracted (note "Bitline switch length"). The row is met.
