@@ -9,6 +9,8 @@ vvss vss 0 0
 ven en_src 0 pwl(0 0 1n 0 1.1n {vdd})
 rwl_en en_src wl_en 1k
 rro_en en_src ro_en 1k
+vpd pd_src 0 {vdd}
+rpd_n pd_src pd_n 1k
 
 * RBL
 * A 2 us ramp of 1.2 V keeps rbl quasi-static, so the crossing is the DC trip.
@@ -16,7 +18,7 @@ vrbl rbl_src 0 pwl(0 {vdd} 5n {vdd} 2.005u {vdd - 1.2})
 rrbl rbl_src rbl 1k
 crbl rbl vss 200f
 
-xsense rbl wl_en ro_en sns wlg vdd vss rrm_sense
+xsense rbl wl_en ro_en pd_n sns wlg vdd vss rrm_sense
 
 * LOADS
 * sns: the restoring inverter's input, wlg: the wordline driver's input
