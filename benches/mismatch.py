@@ -21,9 +21,9 @@ BODY = """
 set num_threads=1
 stop when time = 20n
 stop when time = 1.2u
-stop when time = 1.5u
-stop when time = 1.8u
-tran 0.1n 1.9u
+stop when time = 1.55u
+stop when time = 1.85u
+tran 0.1n 1.95u
 let vhi = v(vdd)[length(v(vdd))-1]
 let vth = vhi/2
 
@@ -37,15 +37,15 @@ resume
 alter vwl dc=0
 resume
 meas tran ta when v(xtop.clk_ro)=$&vth rise=1 td=1.3u
-meas tran tb when v(xtop.clk_ro)=$&vth rise=11 td=1.3u
-let f_off = 10/(tb - ta)
+meas tran tb when v(xtop.clk_ro)=$&vth rise=21 td=1.3u
+let f_off = 20/(tb - ta)
 
 * ASSERTED WINDOW
 alter vwl dc=$&vhi
 resume
 meas tran tc when v(xtop.clk_ro)=$&vth rise=1 td=1.6u
-meas tran td when v(xtop.clk_ro)=$&vth rise=11 td=1.6u
-let f_on = 10/(td - tc)
+meas tran td when v(xtop.clk_ro)=$&vth rise=41 td=1.6u
+let f_on = 40/(td - tc)
 
 * DC READ CURRENT
 * monitor off, host wordline on row 0 and bl held at VDD by the host driver
@@ -55,7 +55,7 @@ alter vwh dc=$&vhi
 alter rblh 10
 resume
 let iblh = -i(vblh)
-meas tran i_read avg iblh from=1.86u to=1.9u
+meas tran i_read avg iblh from=1.91u to=1.95u
 echo "f_off = $&f_off"
 echo "f_on = $&f_on"
 echo "i_read = $&i_read"
@@ -94,7 +94,7 @@ def deck_text(seed, folder):
         f".include {ROOT / 'spice/rrm_column.spice'}",
         f".include {ROOT / 'spice/rrm_top.spice'}",
         f".include {ROOT / 'benches/monitor_fixture.inc'}",
-        ".option method=gear",
+        ".option method=gear reltol=1e-4",
         BODY.replace("{code_lines}", code_lines),
     ]
     return "\n".join(parts)

@@ -4,10 +4,6 @@
 * strong enough to restore rbl well inside the loop's pulse
 XMPRE rbl pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* DISCHARGE CHARGE
-* MIM on rbl sets Q with the trip, so the tt code sits mid-array at 100 MHz
-XCQ rbl vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-
 * ENABLE
 XMENP enb ro_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMENN enb ro_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -18,7 +14,7 @@ XMKEEP rblb enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.
 
 * MIRROR REFERENCE
 * 10 diode units at 0.5 uA each from the 5 uA host bias
-* 0.5/16 units of 8 um2 in strong inversion: 0.34% leg spread at code 15
+* 0.5/16 units of 8 um2 in strong inversion: 0.31% leg spread at a fixed code
 XMREF0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMREF1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMREF2 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -30,9 +26,13 @@ XMREF7 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 
 XMREF8 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMREF9 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* DISCHARGE CHARGE
+* small MIM tops up rbl, so the tt code sits near mid-array at 100 MHz
+XCQ rbl vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
 * BASE LEG
-* 12 units in one device of the same length, hard-wired to rbl
-XMBASE rbl ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 12 unit fingers, hard-wired to rbl; one 6 um finger would sit in another width bin and carry 27% more
+XMBASE rbl ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=16 nf=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * LEG 0
 XMSW0 rbl code0 leg0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

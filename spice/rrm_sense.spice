@@ -1,10 +1,11 @@
 .subckt rrm_sense rbl wl_en ro_en pd_n sns wlg vdd vss
 
 * SENSING INVERTER
-* lvt PMOS against a long NMOS puts the DC trip 0.4 to 0.65 V below VDD
-XMP sns rbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt PMOS against a long NMOS puts the DC trip near 0.56 V below VDD at tt
+* 8 um2 and 2.4 um2 of gate hold the trip spread to 0.46% of the droop
+XMP sns rbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.640 as=4.640 pd=32.58 ps=32.58
 * long channel keeps the trip high and limits crowbar current
-XMN sns rbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN sns rbl vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * WORDLINE GATE
 * wlg = wl_en & ro_en & pd_n & !sns, so the wordline stays off for the whole precharge pulse
