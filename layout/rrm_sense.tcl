@@ -1,10 +1,10 @@
 # DEVICE SIZES
 # Widths are totals as in the schematic, and each finger gets w/nf.
-set sense_p_w   4.0
-set sense_p_l   0.35
+set sense_p_w   16.0
+set sense_p_l   0.5
 set sense_p_nf  1
-set sense_n_w   0.42
-set sense_n_l   1.0
+set sense_n_w   1.2
+set sense_n_l   2.0
 set sense_n_nf  1
 set nand_p_w    0.42
 set nand_n_w    0.84
@@ -151,6 +151,13 @@ set x_right [expr {$x_nand + $nand_half + 0.3}]
 rect nwell [expr {$x_left - 0.3}] [expr {$y_p - 0.5}] [expr {$x_right + 0.3}] [expr {$y_vdd + 0.45}]
 tap_strip nsc nsd $x_left $x_right $y_vdd
 tap_strip psc psd $x_left $x_right $y_vss
+
+# The sensing PMOS reaches past the top strip's 15 um latch-up range (LU.3),
+# so an ntap column runs down the well's left edge into the strip.
+set y_column_bottom [expr {$y_p + 0.3}]
+rect nsc [expr {$x_left - 0.085}] $y_column_bottom [expr {$x_left + 0.085}] $y_vdd
+rect li [expr {$x_left - 0.085}] [expr {$y_column_bottom - 0.08}] [expr {$x_left + 0.085}] $y_vdd
+rect nsd [expr {$x_left - 0.12}] [expr {$y_column_bottom - 0.12}] [expr {$x_left + 0.12}] $y_vdd
 
 # Supply contacts run straight out to the tap strips on li.
 proc to_rail {x y_from y_to} {
