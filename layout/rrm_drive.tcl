@@ -10,8 +10,8 @@ set keep_w      0.42
 set keep_l      1.0
 set logic_w     0.42
 set logic_l     0.15
-set cap_w       5.0
-set cap_l       5.0
+set cap_w       3.0
+set cap_l       3.0
 
 # LEG ROW
 # One slot per unit, bottom to top: D dummy, R reference diode, 0 to 4 leg bit.
@@ -240,15 +240,16 @@ via1_at $x_ibias $y
 set x_cap [expr {$x_drain - 4.645}]
 set y_cap [expr {$y_base - 0.2}]
 place rrm_drive_cap $x_cap $y_cap
-set y_stack [expr {$y_cap + 3.15}]
-rect met4 [expr {$x_cap + 0.5}] [expr {$y_cap + 2.2}] [expr {$x_cap + 1.5}] [expr {$y_stack + 0.2}]
-rect met4 [expr {$x_cap + 0.5}] [expr {$y_stack - 0.2}] [expr {$x_drain + 0.2}] [expr {$y_stack + 0.2}]
+set y_stack [expr {$y_cap + $cap_l / 2.0 + 0.65}]
+set x_stub [expr {$x_cap + $cap_w / 2.0 - 2.0}]
+rect met4 $x_stub [expr {$y_cap + $cap_l / 2.0 - 0.3}] [expr {$x_stub + 1.0}] [expr {$y_stack + 0.2}]
+rect met4 $x_stub [expr {$y_stack - 0.2}] [expr {$x_drain + 0.2}] [expr {$y_stack + 0.2}]
 via3_at $x_drain $y_stack
 via2_at $x_drain $y_stack
 
 # bottom plate out to the vss bar
 set x_plate_via [expr {$x_tap + 0.3}]
-rect met3 [expr {$x_plate_via - 0.3}] [expr {$y_cap - 0.6}] [expr {$x_cap - 3.3}] [expr {$y_cap + 0.6}]
+rect met3 [expr {$x_plate_via - 0.3}] [expr {$y_cap - 0.6}] [expr {$x_cap - $cap_w / 2.0 - 0.8}] [expr {$y_cap + 0.6}]
 via2_at $x_plate_via [expr {$y_cap - 0.3}]
 rect met2 [expr {$x_plate_via - 0.185}] [expr {$y_cap - 0.45}] [expr {$x_plate_via + 0.185}] [expr {$y_cap + 0.45}]
 via1_at $x_plate_via [expr {$y_cap + 0.3}]

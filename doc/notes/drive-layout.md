@@ -12,7 +12,7 @@ The 41 matched units (10 reference diodes and the 31 units of legs 0 to 4) are p
 
 The gates of the active units are one poly sheet (ibias), with the field between units filled. It is contacted beside the middle unit, out past the drain ends. Sources run to a 2 um metal1 vss bar on the left over a tap column. Each drain leaves to the right on its own metal1 strip and drops onto one of six metal2 buses (ibias at the left, then leg0 to leg4 at a 1.2 um pitch) that run along the row. The reference drains join the ibias bus, and the leg buses run down to their switches.
 
-The base leg is twelve more units of the same cell below the row, with their drains joined on one metal1 strip to rbl. The MIM (5 by 5 um) sits over them. Its top plate leaves on metal4 to an rbl via stack 1.5 um clear of the plate, and its bottom plate is tied to the vss bar on metal3.
+The base leg is twelve more units of the same cell below the row, with their drains joined on one metal1 strip to rbl. The MIM (3 by 3 um) sits over them. Its top plate leaves on metal4 to an rbl via stack above the plate, and its bottom plate is tied to the vss bar on metal3.
 
 The switches, the clamp, the enable inverter, the keeper and the precharge form a strip at the bottom with an nmos row, a pmos row in its own well and tap rows on both sides. Each switch's source sits under its leg bus, so the bus lands on it with a stacked via. The switch drains, the precharge drain and the base leg's drain meet on one metal2 line under the nmos row, so rbl stays on metal1 and metal2 except for the MIM's plate. The clamp shares one gate line with the keeper, and the enable inverter drives it on metal1. A second tap column sits beside the drain ends, because the left column is more than 15 um from them (LU.2).
 
@@ -28,12 +28,12 @@ The switches, the clamp, the enable inverter, the keeper and the precharge form 
 
 ## Results
 
-All figures are on the extracted block unless marked schematic. The leg current comes from `signoff run signoff/rrm_drive.toml` (bench `benches/rrm_drive_alone.sp`, code 16, rbl held at VDD - 0.3 V, 5 uA of bias behind 50 MOhm). The spread comes from `signoff sim` with 200 mismatch samples at tt, and the start-up from `mirror_start` with the drive's layout entered in a scratch copy of the models configuration.
+All figures are on the extracted block unless marked schematic. The leg current and the current with ro_en low come from `signoff run signoff/rrm_drive.toml` (bench `benches/rrm_drive_alone.sp`, code 16, rbl held at VDD - 0.3 V, 5 uA of bias behind 50 MOhm) with the 3 by 3 um MIM, and the schematic row from `signoff sim signoff/rrm_drive.toml drive_alone --schematic` on the schematic with the twelve-finger base leg. The spread comes from `signoff sim` with 200 mismatch samples at tt, and the start-up from `mirror_start` with the drive's layout entered in a scratch copy of the models configuration. These two were run before the MIM was reduced and have not been rerun.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Leg current at code 16 (uA) | 13.963 | 13.926 | 13.989 |
-| Leg current at code 16, schematic (uA) | 15.584 | 16.500 | 14.741 |
+| Leg current at code 16, schematic (uA) | 13.963 | 14.125 | 13.805 |
 | Current into rbl with ro_en low (nA) | 0.041 | 0.039 | -2.89 |
 | Leg current spread, 1 sigma, code 16 | 0.31% | | |
 | Leg current spread, 1 sigma, code 15 | 0.31% | | |
@@ -41,8 +41,8 @@ All figures are on the extracted block unless marked schematic. The leg current 
 
 The negative current at ff_hot is the precharge device's leakage into rbl, not leg current. The specification row accepts 13.3 to 14.7 uA (28 units of 0.5 uA within 5%). That is wide enough for the mirror's own ratio error (the reference sits at 0.9 to 1 V of drain voltage against 1.5 V on the legs) and a little over one code step at code 16 (3.6%).
 
-The cell is 1764 um2. Extraction puts 10.7 fF of wiring on rbl (6.1 fF to vss, 2.1 fF to ibias, 1.1 fF to vdd, under 0.5 fF to each other net), and 126.8 fF on all nets together. Most of the coupling to ibias is between the base units' drain contacts and the gate sheet. The gate line carries several picofarads of gate capacitance, so the resulting kick on ibias from a full rbl swing is under 1 mV.
+The cell is 1764 um2, unchanged by the smaller MIM, which sits inside the base leg's outline. Extraction puts 8.8 fF of wiring on rbl (4.3 fF to vss, 2.0 fF to ibias, 1.1 fF to vdd, under 0.5 fF to each other net), and 124.5 fF on all nets together. Most of the coupling to ibias is between the base units' drain contacts and the gate sheet. The gate line carries several picofarads of gate capacitance, so the resulting kick on ibias from a full rbl swing is under 1 mV.
 
 ## Base leg drawn as units
 
-The schematic's base leg is one 6/16 device. The kit's models are binned on finger width, and that device carries 7.65 uA at tt against 6.0 uA for twelve 0.5 um units (see the note "Base leg wider than twelve units"). We draw the base leg as twelve units, so the block delivers (12 + code) units. LVS merges the twelve into one 6 um device and matches. Until the schematic is corrected, the schematic and the extracted block differ by 1.6 uA at code 16 at tt, and the calibrated code of the whole monitor will sit about three codes higher on the extracted drive.
+A single 6/16 device carries 7.65 uA at tt against 6.0 uA for twelve 0.5 um units, because the kit's models are binned on finger width (see the note "Base leg wider than twelve units"). We draw the base leg as twelve units, so the block delivers (12 + code) units, and the schematic gives it as `w=6 l=16 nf=12` to use the same bin. LVS merges the twelve drawn units into one device and matches. The schematic and the extracted block now agree at code 16 to within 0.2 uA at every corner.
