@@ -7,15 +7,30 @@ vvss vss 0 0
 vvcell vcell 0 1.8
 
 * DC READ CURRENT
-* Lone cells hold q at 0 with bl, blb and wl tied to vdd, one at VCELL 1.8 V and one at 0.9 V.
+* Lone cells hold q at 0 with bl, blb and wl tied to vdd, one at VCELL 1.8 V and the
+* others down the VCELL sweep, where read disturb pulls the read current down.
 vbl_read bl_read 0 {vdd}
 vbl_low bl_low 0 {vdd}
+vbl_1v2 bl_1v2 0 {vdd}
+vbl_1v0 bl_1v0 0 {vdd}
+vbl_0v8 bl_0v8 0 {vdd}
+vbl_0v7 bl_0v7 0 {vdd}
 vblb_read blb_read 0 {vdd}
 vwl_read wl_read 0 {vdd}
 vvcell_low vcell_low 0 0.9
+vvcell_1v2 vcell_1v2 0 1.2
+vvcell_1v0 vcell_1v0 0 1.0
+vvcell_0v8 vcell_0v8 0 0.8
+vvcell_0v7 vcell_0v7 0 0.7
 xread bl_read blb_read wl_read vcell vss rrm_cell6t
 xread_low bl_low blb_read wl_read vcell_low vss rrm_cell6t
+xread_1v2 bl_1v2 blb_read wl_read vcell_1v2 vss rrm_cell6t
+xread_1v0 bl_1v0 blb_read wl_read vcell_1v0 vss rrm_cell6t
+xread_0v8 bl_0v8 blb_read wl_read vcell_0v8 vss rrm_cell6t
+xread_0v7 bl_0v7 blb_read wl_read vcell_0v7 vss rrm_cell6t
 .ic v(xread.q)=0 v(xread.qb)=1.8 v(xread_low.q)=0 v(xread_low.qb)=0.9
+.ic v(xread_1v2.q)=0 v(xread_1v2.qb)=1.2 v(xread_1v0.q)=0 v(xread_1v0.qb)=1.0
+.ic v(xread_0v8.q)=0 v(xread_0v8.qb)=0.8 v(xread_0v7.q)=0 v(xread_0v7.qb)=0.7
 
 * HOST BITLINE DRIVERS
 * Inverters stand for the host write drivers; their inputs have 100 ps edges.
@@ -71,13 +86,23 @@ xcap bl_ramp blb_ramp vss vss vss vss vss vss vss vss vss vss vss vss vss vss vs
 .ic v(xcap.xcell12.q)=0 v(xcap.xcell12.qb)=1.8 v(xcap.xcell13.q)=1.8 v(xcap.xcell13.qb)=0 v(xcap.xcell14.q)=0 v(xcap.xcell14.qb)=1.8 v(xcap.xcell15.q)=1.8 v(xcap.xcell15.qb)=0
 
 .control
-save v(xcol.xcell0.q) v(xcol.xcell0.qb) i(vbl_read) i(vbl_low) i(vramp) v(vdd)
+save v(xcol.xcell0.q) v(xcol.xcell0.qb) i(vbl_read) i(vbl_low) i(vbl_1v2) i(vbl_1v0) i(vbl_0v8) i(vbl_0v7) i(vramp) v(vdd)
 tran 20p 1120n
 
 meas tran i_read avg i(vbl_read) from=900n to=1000n
 meas tran i_read_low avg i(vbl_low) from=900n to=1000n
 let i_read_ua = -i_read * 1e6
 let i_read_0v9_ua = -i_read_low * 1e6
+
+* VCELL SWEEP
+meas tran i_1v2 avg i(vbl_1v2) from=900n to=1000n
+meas tran i_1v0 avg i(vbl_1v0) from=900n to=1000n
+meas tran i_0v8 avg i(vbl_0v8) from=900n to=1000n
+meas tran i_0v7 avg i(vbl_0v7) from=900n to=1000n
+let i_read_1v2_ua = -i_1v2 * 1e6
+let i_read_1v0_ua = -i_1v0 * 1e6
+let i_read_0v8_ua = -i_0v8 * 1e6
+let i_read_0v7_ua = -i_0v7 * 1e6
 
 meas tran q_write0 find v(xcol.xcell0.q) at=45n
 meas tran qb_write0 find v(xcol.xcell0.qb) at=45n
@@ -94,7 +119,11 @@ meas tran v_ramp find v(vdd) at=1112n
 let c_bl_ff = -q_ramp / v_ramp * 1e15
 
 echo "i_read_ua = $&i_read_ua"
+echo "i_read_1v2_ua = $&i_read_1v2_ua"
+echo "i_read_1v0_ua = $&i_read_1v0_ua"
 echo "i_read_0v9_ua = $&i_read_0v9_ua"
+echo "i_read_0v8_ua = $&i_read_0v8_ua"
+echo "i_read_0v7_ua = $&i_read_0v7_ua"
 echo "read_flip = $&read_flip"
 echo "write0_ok = $&write0_ok"
 echo "write1_ok = $&write1_ok"

@@ -126,6 +126,9 @@ def main():
     print(f"sensitivity_sigma = {values.std(ddof=1):.4f}")
     print(f"i_read_mean_ua = {current.mean() * 1e6:.3f}")
     print(f"i_read_sigma_ua = {current.std(ddof=1) * 1e6:.3f}")
+    print(f"i_read_sigma_pct = {100 * current.std(ddof=1) / current.mean():.3f}")
+    print(f"f_off_sigma_pct = {100 * f_off.std(ddof=1) / f_off.mean():.3f}")
+    print(f"f_on_sigma_pct = {100 * f_on.std(ddof=1) / f_on.mean():.3f}")
 
 
 if __name__ == "__main__":

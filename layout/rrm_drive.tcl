@@ -10,8 +10,8 @@ set keep_w      0.42
 set keep_l      1.0
 set logic_w     0.42
 set logic_l     0.15
-set cap_w       3.0
-set cap_l       3.0
+set cap_w       5.0
+set cap_l       5.0
 
 # LEG ROW
 # One slot per unit, bottom to top: D dummy, R reference diode, 0 to 4 leg bit.

@@ -2,7 +2,7 @@
 # Widths are totals as in the schematic, and each finger gets w/nf.
 set sense_p_w   16.0
 set sense_p_l   0.5
-set sense_p_nf  1
+set sense_p_nf  4
 set sense_n_w   1.2
 set sense_n_l   2.0
 set sense_n_nf  1

@@ -28,11 +28,11 @@ XMREF9 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 
 
 * DISCHARGE CHARGE
 * small MIM tops up rbl, so the tt code sits near mid-array at 100 MHz
-XCQ rbl vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCQ rbl vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * BASE LEG
 * 12 unit fingers, hard-wired to rbl; one 6 um finger would sit in another width bin and carry 27% more
-XMBASE rbl ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=16 nf=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMBASE rbl ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=16 nf=12 ad=1.74 as=1.74 pd=18.96 ps=18.96
 
 * LEG 0
 XMSW0 rbl code0 leg0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

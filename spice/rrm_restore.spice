@@ -1,4 +1,4 @@
-.subckt rrm_restore sns ro_en pd_n clk_ro vdd vss
+.subckt rrm_restore sns ro_en ibias pd_n clk_ro vdd vss
 
 * FIRST INVERTER
 * sns rises slowly from a weak NMOS, so this stage squares it up
@@ -6,12 +6,15 @@ XM1P a sns vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26
 XM1N a sns vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PULSE STRETCH
-* Only the edges that end the precharge are slow: the trip reaches pd_n through the
-* strong devices, and the long ones set the precharge pulse, most of T_loop.
+* The trip reaches pd_n through fast edges. The end of the precharge waits for a2 to
+* discharge its MIM through a device on the leg mirror's gate line. That device sinks
+* about 4 uA at every corner, so this part of T_loop follows the bias, not the corner.
 XM5P a2 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XM5N a2 a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM6P a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM6N a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM5N a2 a n5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM5S n5 ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XC5 a2 vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XM6P a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM6N a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * LOOP ENABLE
 * b = !(a3 & ro_en), so pd_n stays low and rbl precharged while idle

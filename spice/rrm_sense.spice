@@ -2,8 +2,9 @@
 
 * SENSING INVERTER
 * lvt PMOS against a long NMOS puts the DC trip near 0.56 V below VDD at tt
-* 8 um2 and 2.4 um2 of gate hold the trip spread to 0.46% of the droop
-XMP sns rbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.640 as=4.640 pd=32.58 ps=32.58
+* 8 um2 and 2.4 um2 of gate hold the trip spread to 0.46% of the droop; four
+* fingers halve the drain on sns
+XMP sns rbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74
 * long channel keeps the trip high and limits crowbar current
 XMN sns rbl vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
