@@ -94,21 +94,16 @@ meas tran ibl21 MAX i_vibb_b FROM=12.5u TO=13.9u
 meas tran ibl22 MAX i_vibb_b FROM=15u TO=19.9u
 meas tran ibl23 MAX i_vibb_b FROM=21u TO=29.9u
 meas tran ibl24 MAX i_vibb_b FROM=31u TO=39.9u
-let worst = ibl1
-foreach name ibl2 ibl3 ibl4 ibl5 ibl6 ibl7 ibl8 ibl9 ibl10 ibl11 ibl12 ibl13 ibl14 ibl15 ibl16 ibl17 ibl18 ibl19 ibl20 ibl21 ibl22 ibl23 ibl24
-  if $name > worst
-    let worst = $name
-  end
-end
+set worst_of = ( ibl1 ibl2 ibl3 ibl4 ibl5 ibl6 ibl7 ibl8 ibl9 ibl10 ibl11 ibl12 ibl13 ibl14 ibl15 ibl16 ibl17 ibl18 ibl19 ibl20 ibl21 ibl22 ibl23 ibl24 )
+.include $ROOT/benches/worst.inc
 let i_bl_max_na = worst * 1e9
 echo "i_bl_max_na = $&i_bl_max_na"
 
 meas tran ibl_ramp_b MAX i_vib_b FROM=1u TO=12.5u
 meas tran ibl_ramp_a1 MAX i_vib_a1 FROM=1u TO=12.5u
-let i_bl_ramp_na = ibl_ramp_b * 1e9
-if ibl_ramp_a1 > ibl_ramp_b
-  let i_bl_ramp_na = ibl_ramp_a1 * 1e9
-end
+set worst_of = ( ibl_ramp_b ibl_ramp_a1 )
+.include $ROOT/benches/worst.inc
+let i_bl_ramp_na = worst * 1e9
 echo "i_bl_ramp_na = $&i_bl_ramp_na"
 
 * VDDH CURRENT OVER THE WHOLE RUN
@@ -118,12 +113,8 @@ let ivh_b = abs(i(Vih_b))
 meas tran ivh1 MAX ivh_a1 FROM=0 TO=40u
 meas tran ivh2 MAX ivh_a2 FROM=0 TO=40u
 meas tran ivh3 MAX ivh_b FROM=0 TO=40u
-let worst = ivh1
-foreach name ivh2 ivh3
-  if $name > worst
-    let worst = $name
-  end
-end
+set worst_of = ( ivh1 ivh2 ivh3 )
+.include $ROOT/benches/worst.inc
 let i_vddh_max_ua = worst * 1e6
 echo "i_vddh_max_ua = $&i_vddh_max_ua"
 
@@ -131,12 +122,8 @@ echo "i_vddh_max_ua = $&i_vddh_max_ua"
 meas tran enh1 MAX v(en_h_a1) FROM=0 TO=40u
 meas tran enh2 MAX v(en_h_a2) FROM=0 TO=40u
 meas tran enh3 MAX v(en_h_b) FROM=0 TO=40u
-let worst = enh1
-foreach name enh2 enh3
-  if $name > worst
-    let worst = $name
-  end
-end
+set worst_of = ( enh1 enh2 enh3 )
+.include $ROOT/benches/worst.inc
 let en_h_max_v = worst
 echo "en_h_max_v = $&en_h_max_v"
 
