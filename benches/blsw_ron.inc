@@ -45,17 +45,15 @@ let r_blb = (v(blb) - v(rblb)) / i(Vibb)
 let at = vdd_end - 0.2
 meas tran ron_bl FIND r_bl WHEN v(sweep)=$&at
 meas tran ron_blb FIND r_blb WHEN v(sweep)=$&at
-let ron_kohm = ron_bl / 1000
-if ron_blb > ron_bl
-  let ron_kohm = ron_blb / 1000
-end
+set worst_of = ( ron_bl ron_blb )
+.include $ROOT/benches/worst.inc
+let ron_kohm = worst / 1000
 echo "ron_kohm = $&ron_kohm"
 meas tran ron_max_bl MAX r_bl FROM=3.1u TO=9u
 meas tran ron_max_blb MAX r_blb FROM=3.1u TO=9u
-let ron_max_kohm = ron_max_bl / 1000
-if ron_max_blb > ron_max_bl
-  let ron_max_kohm = ron_max_blb / 1000
-end
+set worst_of = ( ron_max_bl ron_max_blb )
+.include $ROOT/benches/worst.inc
+let ron_max_kohm = worst / 1000
 echo "ron_max_kohm = $&ron_max_kohm"
 
 * RBL LOAD

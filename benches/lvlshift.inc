@@ -32,17 +32,9 @@ meas tran t_hr TRIG v(en) VAL=$&half_d TD=4u RISE=1 TARG v(en_h) VAL=$&half_h TD
 meas tran t_hbf TRIG v(en) VAL=$&half_d TD=4u RISE=1 TARG v(en_hb) VAL=$&half_h TD=4u FALL=1
 meas tran t_hf TRIG v(en) VAL=$&half_d TD=9u FALL=1 TARG v(en_h) VAL=$&half_h TD=9u FALL=1
 meas tran t_hbr TRIG v(en) VAL=$&half_d TD=9u FALL=1 TARG v(en_hb) VAL=$&half_h TD=9u RISE=1
-let flip = t_hr
-if t_hbf > flip
-  let flip = t_hbf
-end
-if t_hf > flip
-  let flip = t_hf
-end
-if t_hbr > flip
-  let flip = t_hbr
-end
-let flip_ns = flip * 1e9
+set worst_of = ( t_hr t_hbf t_hf t_hbr )
+.include $ROOT/benches/worst.inc
+let flip_ns = worst * 1e9
 echo "flip_ns = $&flip_ns"
 
 * STATIC CURRENTS, OFF THEN ON THEN OFF AGAIN
@@ -52,13 +44,10 @@ meas tran ih_on AVG i(Vddh) FROM=8u TO=9.9u
 meas tran id_on AVG i(Vdd) FROM=8u TO=9.9u
 meas tran ih_off2 AVG i(Vddh) FROM=13u TO=14.9u
 meas tran id_off2 AVG i(Vdd) FROM=13u TO=14.9u
-let static = abs(ih_off1)
-foreach name id_off1 ih_on id_on ih_off2 id_off2
-  if abs($name) > static
-    let static = abs($name)
-  end
-end
-let static_na = static * 1e9
+set worst_of = ( ih_off1 id_off1 ih_on id_on ih_off2 id_off2 )
+set worst_abs
+.include $ROOT/benches/worst.inc
+let static_na = worst * 1e9
 echo "static_na = $&static_na"
 
 * POWER-UP STATE
