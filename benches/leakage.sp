@@ -43,12 +43,9 @@ meas tran i_bl_low avg i(Vib) from=8u to=9.9u
 meas tran i_blb_low avg i(Vibb) from=8u to=9.9u
 meas tran i_bl_high avg i(Vib) from=18u to=19.9u
 meas tran i_blb_high avg i(Vibb) from=18u to=19.9u
-let worst = abs(i_bl_low)
-foreach name i_blb_low i_bl_high i_blb_high
-  if abs($name) gt worst
-    let worst = abs($name)
-  end
-end
+set worst_of = ( i_bl_low i_blb_low i_bl_high i_blb_high )
+set worst_abs
+.include $ROOT/benches/worst.inc
 let bitline_na = worst * 1e9
 echo "bitline_na = $&bitline_na"
 .endc
