@@ -32,7 +32,7 @@ INLINE = [
 ]
 
 
-def cases(count, magnitude):
+def make_cases(count, magnitude):
     """Input values with the worst in every position, each with the value the pick must return."""
     for position in range(count):
         others = [1.0 + 0.5 * index for index in range(count - 1)]
@@ -76,21 +76,23 @@ def inline_lines(deck, figure):
     return block
 
 
-def run_cases(folder, names, lines, result, count_cases):
-    """One deck that sets the inputs and runs the pick once per case, then the printed results."""
+def run_cases(folder, names, lines, result, cases):
+    """Runs the pick once per case in one deck and returns what it printed."""
+    # ngspice -b exits with an error unless the deck runs an analysis
     deck = ["pick cases", "V1 1 0 1", "R1 1 0 1k", ".control", "op"]
-    for number, (values, _) in enumerate(count_cases):
+    for number, (values, _) in enumerate(cases):
+        deck.append(f"let {result} = 0")
         deck += [f"let {name} = {value * SCALE:g}" for name, value in zip(names, values)]
         deck += lines
         deck.append(f'echo "case{number} = $&{result}"')
     deck += [".endc", ".end", ""]
     path = folder / "pick.sp"
     path.write_text("\n".join(deck))
-    return run(path, [f"case{number}" for number in range(len(count_cases))], timeout=60)
+    return run(path, [f"case{number}" for number in range(len(cases))], timeout=60)
 
 
-def check(printed, count_cases, factor, label):
-    for number, (values, expected) in enumerate(count_cases):
+def check(printed, cases, factor, label):
+    for number, (values, expected) in enumerate(cases):
         got = printed[f"case{number}"]
         want = expected * SCALE * factor
         assert got == pytest.approx(want, rel=1e-6), f"{label}, inputs {values}: got {got}, want {want}"
@@ -99,16 +101,16 @@ def check(printed, count_cases, factor, label):
 @pytest.mark.parametrize("deck, names, magnitude", PICKS, ids=[f"{deck}:{names[0]}" for deck, names, _ in PICKS])
 def test_shared_pick(tmp_path, monkeypatch, deck, names, magnitude):
     monkeypatch.setenv("ROOT", str(ROOT))
-    count_cases = list(cases(len(names), magnitude))
-    printed = run_cases(tmp_path, names, call_lines(deck, names), "worst", count_cases)
-    check(printed, count_cases, 1.0, deck)
+    cases = list(make_cases(len(names), magnitude))
+    printed = run_cases(tmp_path, names, call_lines(deck, names), "worst", cases)
+    check(printed, cases, 1.0, deck)
 
 
 @pytest.mark.parametrize("deck, figure, names, factor", INLINE, ids=[figure for _, figure, _, _ in INLINE])
 def test_inline_pick(tmp_path, deck, figure, names, factor):
-    count_cases = list(cases(len(names), False))
-    printed = run_cases(tmp_path, names, inline_lines(deck, figure), figure, count_cases)
-    check(printed, count_cases, factor, deck)
+    cases = list(make_cases(len(names), False))
+    printed = run_cases(tmp_path, names, inline_lines(deck, figure), figure, cases)
+    check(printed, cases, factor, deck)
 
 
 def test_every_call_is_listed():
@@ -135,5 +137,5 @@ def test_cases_reject_wrong_picks():
         for magnitude in (False, True):
             right = "largest magnitude" if magnitude else "signed largest"
             for name, pick in wrong.items():
-                missed = [pick(values) != expected for values, expected in cases(count, magnitude)]
+                missed = [pick(values) != expected for values, expected in make_cases(count, magnitude)]
                 assert any(missed) == (name != right), f"{name} on {count} {'magnitudes' if magnitude else 'values'}"
