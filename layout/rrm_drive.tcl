@@ -4,7 +4,7 @@ set unit_l      16.0
 set base_w      6.0
 set switch_w    0.42
 set switch_l    0.15
-set pre_w       3.0
+set pre_w       2.0
 set pre_l       0.15
 set keep_w      0.42
 set keep_l      1.0
