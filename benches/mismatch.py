@@ -13,7 +13,7 @@ from readring.ngspice import run  # noqa: E402
 
 ROOT = Path.cwd()
 SEEDS = range(101, 121)
-CODE = 10
+CODE = 15
 WORKERS = 4
 
 BODY = """
@@ -22,8 +22,8 @@ set num_threads=1
 stop when time = 20n
 stop when time = 1.2u
 stop when time = 1.55u
-stop when time = 1.85u
-tran 0.1n 1.95u
+stop when time = 1.9u
+tran 0.1n 2u
 let vhi = v(vdd)[length(v(vdd))-1]
 let vth = vhi/2
 
@@ -55,7 +55,7 @@ alter vwh dc=$&vhi
 alter rblh 10
 resume
 let iblh = -i(vblh)
-meas tran i_read avg iblh from=1.91u to=1.95u
+meas tran i_read avg iblh from=1.96u to=2u
 echo "f_off = $&f_off"
 echo "f_on = $&f_on"
 echo "i_read = $&i_read"

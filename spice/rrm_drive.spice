@@ -79,4 +79,25 @@ XMU4_12 leg4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 
 XMU4_13 leg4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU4_14 leg4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU4_15 leg4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* CODE-STEP COMPENSATION
+* A leg whose drain switch closes leaves deep triode, and its long channel gives charge
+* back to the gate line. Uncompensated, the ring runs 23% fast just after a code step
+* from 0 to 16 and settles over about 100 ns. Each MIM takes about the same charge from
+* the line through the inverted code bit, so the ring is within 1% 50 ns after the step.
+XMCI0P codeb0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMCI0N codeb0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCK0 ibias codeb0 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+XMCI1P codeb1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMCI1N codeb1 code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCK1 ibias codeb1 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+XMCI2P codeb2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMCI2N codeb2 code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCK2 ibias codeb2 sky130_fd_pr__cap_mim_m3_1 w=2.88 l=2.88
+XMCI3P codeb3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMCI3N codeb3 code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCK3 ibias codeb3 sky130_fd_pr__cap_mim_m3_1 w=4.14 l=4.14
+XMCI4P codeb4 code4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMCI4N codeb4 code4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCK4 ibias codeb4 sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
 .ends rrm_drive
