@@ -3,10 +3,10 @@ Vdd vdd 0 {vdd}
 * ro_en and busy rise together at 10 ns; the host bias turns on through a 50 ns filter
 Vro ro_src 0 pwl(0 0 10n 0 10.1n {vdd})
 Rro ro_src ro_en 1k
-Rbf ro_src bias_on 50k
-Cbf bias_on 0 1p
-Bbias vdd ibias I = 5u * max(0, min(1, v(bias_on)/{vdd}))
-Rbias ibias 0 50meg
+Vbusy busy 0 pwl(0 0 10n 0 10.1n {vdd})
+* no logic here, so the clock, reset and start drive only their resistors
+.param start_delay=200n start_width=200n start_period=20u
+.include $ROOT/benches/host.inc
 * code 16 and the precharge off
 Vc4 code4 0 {vdd}
 Vpd pd_n 0 {vdd}

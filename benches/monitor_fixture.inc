@@ -58,13 +58,11 @@ Rsel15 sel15_src sel15 1k
 Vwh whost_src 0 0
 Rwh whost_src whost 1k
 
-* HOST BIAS
-* 5 uA while busy, turned on through a 50 ns filter, 50 MOhm source impedance
+* HOST
+* no logic here, so the clock, reset and start drive only their resistors
 Vbusy busy 0 0
-Rbf busy bias_on 50k
-Cbf bias_on 0 1p
-Bbias vdd ibias I = 5u * max(0, min(1, v(bias_on)/{vdd}))
-Rbias ibias 0 50meg
+.param start_delay=200n start_width=200n start_period=20u
+.include host.inc
 
 * HOST BITLINES
 * the host leaves bl and blb to the monitor; its bl driver is connected only to take the read current

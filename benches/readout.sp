@@ -9,26 +9,17 @@ Vddh vddh 0 {vddh}
 .param vcell=1.8
 Vcell vcell 0 {vcell}
 
+* HOST
+* one start at 200 ns
+.param start_delay=200n start_width=200n start_period=20u
+.include $ROOT/benches/host.inc
+
 * HOST PINS
-* reference clock 25 MHz, reset and start through 1 kOhm with 100 ps edges
-Vclk clk_src 0 pulse(0 {vdd} 37.5n 100p 100p 19.9n 40n)
-Rclk clk_src clk 1k
-Vrst rst_src 0 pwl(0 0 100n 0 100.1n {vdd})
-Rrst rst_src rst_n 1k
-Vstart start_src 0 pwl(0 0 200n 0 200.1n {vdd} 400n {vdd} 400.1n 0)
-Rstart start_src start 1k
 Vwh whost_src 0 0
 Rwh whost_src whost 1k
 * static pins: recal 1, row 0, window 2, target 128
 Vrecal recal 0 {vdd}
 Vhi pin_hi 0 {vdd}
-
-* HOST BIAS
-* 5 uA while busy, turned on through a 50 ns filter, 50 MOhm source impedance
-Rbf busy bias_on 50k
-Cbf bias_on 0 1p
-Bbias vdd ibias I = 5u * max(0, min(1, v(bias_on)/{vdd}))
-Rbias ibias 0 50meg
 
 * HOST BITLINES
 Rbl bl 0 1g
