@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .checks import InputError, finite_array, increasing, whole_number
+from .checks import InputError, finite_array, finite_number, increasing, whole_number
 from .counts import count_edges
 
 CODES = 32
@@ -103,19 +103,14 @@ def search_counts(counts, target, window, count_on=None):
     return SearchResult(code, count_off, status, tuple(trials))
 
 
-def replay_frequencies(frequencies, target, window, open_times, phases, clock_period=CLOCK_PERIOD):
-    """Replay the calibration from settled divider frequencies f(code).
+def window_count(frequency, t_open, phase, length):
+    """Divider edges in [t_open, t_open + length) when the first comes phase periods after t_open."""
+    period = 1.0 / frequency
+    edges = t_open + (phase + np.arange(int(length / period) + 2)) * period
+    return count_edges(edges, t_open, t_open + length, record_end=max(edges[-1], t_open + length))
 
-    open_times are the gate openings of the calibration run, in window order,
-    and phases the time from each opening to the divider's first rising edge
-    as a share of its period (one value for all windows, or one a window).
-    Each window's count is the number of divider edges in [open, open + length).
-    """
-    frequencies = finite_array(frequencies, "frequencies", CODES)
-    if frequencies.size != CODES:
-        raise InputError(f"frequencies has {frequencies.size} values, {CODES} needed")
-    if np.any(frequencies <= 0):
-        raise InputError("frequencies must be positive")
+
+def _windows(open_times, phases, window, clock_period):
     window = whole_number(window, "window", 0, 3)
     length = window_cycles(window) * float(clock_period)
     if not length > 0:
@@ -129,18 +124,101 @@ def replay_frequencies(frequencies, target, window, open_times, phases, clock_pe
         raise InputError(f"{phases.size} phases for {open_times.size} windows")
     if np.any((phases < 0) | (phases >= 1)):
         raise InputError("phases are shares of a period, from 0 up to 1")
+    return open_times, phases, length
 
+
+def _frequency_table(frequencies):
+    if isinstance(frequencies, Mapping):
+        table = {}
+        for code, value in frequencies.items():
+            code = whole_number(code, "code", 0, CODES - 1)
+            table[code] = finite_number(value, f"frequency at code {code}")
+    else:
+        array = finite_array(frequencies, "frequencies", CODES)
+        if array.size != CODES:
+            raise InputError(f"frequencies has {array.size} values, {CODES} needed")
+        table = dict(enumerate(array))
+    if any(value <= 0 for value in table.values()):
+        raise InputError("frequencies must be positive")
+    return table
+
+
+def replay_frequencies(frequencies, target, window, open_times, phases, clock_period=CLOCK_PERIOD):
+    """Replay the calibration from settled divider frequencies f(code).
+
+    frequencies holds all 32 codes, or maps the codes that were measured to
+    their frequency; a code that the search asks for and the mapping lacks
+    raises InputError. open_times are the gate openings of the calibration run,
+    in window order, and phases the time from each opening to the divider's
+    first rising edge as a share of its period (one value for all windows, or
+    one a window). Each window's count is the number of divider edges in
+    [open, open + length).
+    """
+    table = _frequency_table(frequencies)
+    open_times, phases, length = _windows(open_times, phases, window, clock_period)
     used = []
 
-    def window_count(code):
+    def count(code):
         index = len(used)
         if index >= open_times.size:
             raise InputError(f"the search needs window {index + 1}, and only {open_times.size} open times were given")
-        period = 1.0 / frequencies[code]
-        t_open = open_times[index]
-        t_close = t_open + length
-        edges = t_open + (phases[index] + np.arange(int(length / period) + 2)) * period
+        if code not in table:
+            raise InputError(f"the replay asks for code {code}, which has no frequency")
         used.append(index)
-        return count_edges(edges, t_open, t_close, record_end=max(edges[-1], t_close))
+        return window_count(table[code], open_times[index], phases[index], length)
 
-    return search_counts(window_count, target, window)
+    return search_counts(count, target, window)
+
+
+def reachable_codes(count_range, target, window):
+    """Every code that the search can measure when the count of window i at a code
+    may be anything from low to high, (low, high) = count_range(i, code)."""
+    target = whole_number(target, "target", 0, 1023)
+    window = whole_number(window, "window", 0, 3)
+    reached = set()
+
+    def bounds(index, code):
+        low, high = count_range(index, code)
+        return _count(low, code), _count(high, code)
+
+    def walk(index, code, bit, kept):
+        reached.add(code)
+        low, high = bounds(index, code)
+        outcomes = []
+        if _offset(high, window, target) > 0:
+            outcomes.append((code & ~(1 << bit), kept))
+        if _offset(low, window, target) <= 0:
+            outcomes.append((code, True))
+        for next_code, next_kept in outcomes:
+            if bit:
+                walk(index + 1, next_code | 1 << (bit - 1), bit - 1, next_kept)
+            elif not next_kept:
+                reached.add(0)
+
+    walk(0, FIRST_TRIAL, 4, False)
+    return sorted(reached)
+
+
+def replay_reach(known, tolerance, target, window, open_times, phases, clock_period=CLOCK_PERIOD):
+    """The codes that replay_frequencies can ask for, before the table is measured.
+
+    known maps a few codes to the frequency seen there in the calibration run,
+    and the table may differ from each by the share tolerance. Between and
+    beyond them only the rise of the frequency with the code is assumed.
+    """
+    known = _frequency_table(known)
+    tolerance = finite_number(tolerance, "tolerance")
+    if not 0 <= tolerance < 1:
+        raise InputError("tolerance is a share, from 0 up to 1")
+    open_times, phases, length = _windows(open_times, phases, window, clock_period)
+
+    def count_range(index, code):
+        if index >= open_times.size:
+            raise InputError(f"the search can need window {index + 1}, and only {open_times.size} open times were given")
+        below = [value for other, value in known.items() if other <= code]
+        above = [value for other, value in known.items() if other >= code]
+        low = window_count(max(below) * (1 - tolerance), open_times[index], phases[index], length) if below else 0
+        high = window_count(min(above) * (1 + tolerance), open_times[index], phases[index], length) if above else FULL_COUNT
+        return low, high
+
+    return reachable_codes(count_range, target, window)

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from readring import (InputError, count_edges, replay_frequencies, search_counts,
-                      window_cycles)
+from readring import (InputError, count_edges, reachable_codes, replay_frequencies, replay_reach,
+                      search_counts, window_count, window_cycles)
 
 
 def linear_counts(base, step):
@@ -125,3 +125,57 @@ def test_replay_at_long_window_within_a_code():
 def test_bad_replay_input_raises(frequencies, open_times, phases):
     with pytest.raises(InputError):
         replay_frequencies(frequencies, 128, 0, open_times, phases)
+
+
+def test_window_count_edges():
+    # 50 MHz over 320 ns: 16 periods, one edge more when the first falls on the opening
+    assert window_count(50e6, 1e-6, 0.0, 320e-9) == 16
+    assert window_count(50e6, 1e-6, 0.5, 320e-9) == 16
+    assert window_count(49e6, 1e-6, 0.9, 320e-9) == 15
+
+
+def test_replay_from_a_partial_table():
+    full = replay_frequencies(FREQUENCIES, 128, 0, OPEN_TIMES, 0.5)
+    measured = {code: FREQUENCIES[code] for code, _ in full.trials}
+    assert replay_frequencies(measured, 128, 0, OPEN_TIMES, 0.5) == full
+    del measured[full.trials[-1][0]]
+    with pytest.raises(InputError):
+        replay_frequencies(measured, 128, 0, OPEN_TIMES, 0.5)
+
+
+# REACH OF THE SEARCH
+def test_reach_of_exact_counts_is_the_path():
+    counts = linear_counts(40, 2)
+    result = search_counts(counts, target=128, window=2)
+    reach = reachable_codes(lambda index, code: (counts[code], counts[code]), 128, 2)
+    assert reach == sorted(code for code, _ in result.trials)
+
+
+def test_reach_of_unknown_counts_is_every_code():
+    assert reachable_codes(lambda index, code: (0, 4095), 128, 2) == list(range(32))
+
+
+def test_reach_forks_on_an_uncertain_count():
+    # Code 16 may give 63 or 65 at window 2, so both halves are searched from there.
+    counts = linear_counts(40, 2)
+    def count_range(index, code):
+        return (63, 65) if code == 16 else (counts[code], counts[code])
+    reach = reachable_codes(count_range, 128, 2)
+    assert {8, 24, 12, 20} <= set(reach)
+
+
+@pytest.mark.parametrize("phase", [0.05, 0.5, 0.95])
+def test_replay_reach_holds_the_replay(phase):
+    # Only the path codes are known, 0.2 % off; the table then replays within the reach.
+    path = replay_frequencies(FREQUENCIES, 128, 0, OPEN_TIMES, phase)
+    known = {code: FREQUENCIES[code] * 1.002 for code, _ in path.trials}
+    reach = replay_reach(known, 0.005, 128, 0, OPEN_TIMES, phase)
+    assert {code for code, _ in path.trials} <= set(reach)
+    table = {code: FREQUENCIES[code] for code in reach}
+    assert replay_frequencies(table, 128, 0, OPEN_TIMES, phase) == path
+    assert len(reach) < 32
+
+
+def test_replay_reach_bad_tolerance():
+    with pytest.raises(InputError):
+        replay_reach({16: 51e6}, 1.5, 128, 0, OPEN_TIMES, 0.5)
