@@ -3,22 +3,32 @@ import os
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
+from time import sleep
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from readring import (CLOCK_PERIOD, bus_value, count_edges, divider_phases, gate_openings,  # noqa: E402
-                      read_waveform, replay_frequencies, rising_edges, row_bit, span_frequencies,
-                      window_cycles)
+                      read_waveform, replay_frequencies, replay_reach, rising_edges, row_bit,
+                      span_frequencies, window_cycles)
 from readring.ngspice import run  # noqa: E402
 
 ROOT = Path.cwd()
 WINDOW = 0
 TARGET = 128
+LOW_TARGET = 96             # well below the count of code 16, so the search must clear the MSB
+LOW_TARGET_CORNERS = ("tt",)
 THRESHOLD = 0.15 / 2        # half the sensitivity minimum
 PATTERN = {3: 0, 9: 1}
 SEARCH_WINDOWS = 6          # five trials and the code 0 window
+TRIALS = 5
+
+# Run B is swept only at the codes that the replay can reach. Each trial window of run A
+# gives the frequency at its own code, and the settled frequency of run B is taken to lie
+# within TOLERANCE of it; elsewhere only the rise of the frequency with the code is used.
+TOLERANCE = 0.01
 
 # RUN A SCHEDULE
 CALIBRATION_READ = 5.7e-6
@@ -30,6 +40,9 @@ ROW_CHANGE = 5.8e-6
 SWEEP_START = 1.2e-6
 STEP = 300e-9
 SETTLE = 100e-9
+# The ring takes a few hundred ns to settle from a step of many codes, so every code of
+# the reach is entered through the codes just below it, as in a sweep of all codes.
+LEAD_CODES = 2
 
 WORDS = {"code": 5, "count_off": 12, "count_on": 12, "status": 2}
 
@@ -39,15 +52,11 @@ Vdd vdd 0 {vdd}
 Vddh vddh 0 {vddh}
 Vcell vcell 0 {vcell}
 
+* HOST
+{schedule}
+.include {host}
+
 * HOST PINS
-* reference clock 25 MHz, reset and start through 1 kOhm with 100 ps edges
-Vclk clk_src 0 pulse(0 {vdd} 37.5n 100p 100p 19.9n 40n)
-Rclk clk_src clk 1k
-Vrst rst_src 0 pwl(0 0 100n 0 100.1n {vdd})
-Rrst rst_src rst_n 1k
-* calibration from 1 us, readback from 6.01 us
-Vstart start_src 0 pwl(0 0 1u 0 1.0001u {vdd} 1.2u {vdd} 1.2001u 0 6.01u 0 6.0101u {vdd} 6.2u {vdd} 6.2001u 0)
-Rstart start_src start 1k
 Vrecal recal_src 0 pwl(0 {vdd} 5.8u {vdd} 5.8001u 0)
 Rrecal recal_src recal 1k
 * row 3 for its write and the calibration, row 9 for its write and the readback
@@ -59,7 +68,7 @@ Rrow0 row0_src row0 1k
 Rrow1 row1_src row1 1k
 Rrow2 row2_src row2 1k
 Rrow3 row3_src row3 1k
-Vhi pin_hi 0 {vdd}
+{targets}
 
 * HOST WRITE
 * bitline drivers on from 150 to 400 ns (row 3) and 500 to 750 ns (row 9), 200 ps edges
@@ -72,16 +81,9 @@ xhost_blb data_blb host_en blb vdd 0 host_tristate
 Vwh whost_src 0 pwl(0 0 200n 0 200.2n {vdd} 300n {vdd} 300.2n 0 550n 0 550.2n {vdd} 650n {vdd} 650.2n 0)
 Rwh whost_src whost 1k
 
-* HOST BIAS
-* 5 uA while busy, turned on through a 50 ns filter, 50 MOhm source impedance
-Rbf busy bias_on 50k
-Cbf bias_on 0 1p
-Bbias vdd ibias I = 5u * max(0, min(1, v(bias_on)/{vdd}))
-Rbias ibias 0 50meg
-
 * LOGIC
-* window 0, target 128
-xlogic clk rst_n start recal row0 row1 row2 row3 0 0 0 0 0 0 0 0 0 pin_hi 0 0 div_clk
+* window 0
+xlogic clk rst_n start recal row0 row1 row2 row3 0 0 target0 target1 target2 target3 target4 target5 target6 target7 target8 target9 div_clk
 + busy done code0 code1 code2 code3 code4 count_off0 count_off1 count_off2 count_off3 count_off4 count_off5 count_off6 count_off7 count_off8 count_off9 count_off10 count_off11 count_on0 count_on1 count_on2 count_on3 count_on4 count_on5 count_on6 count_on7 count_on8 count_on9 count_on10 count_on11 status0 status1 ro_en wl_en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd 0 rrm_ctrl_cosim
 
 * MONITOR
@@ -94,15 +96,20 @@ xtop ro_en wl_en code0 code1 code2 code3 code4 sel0 sel1 sel2 sel3 sel4 sel5 sel
 .control
 set num_threads=1
 save clk div_clk start busy done vdd xtop.xcolumn.xcell3.q xtop.xcolumn.xcell9.q {saved}
-tran 0.1n 8.2u
+stop when time = {calibrated}
+tran 0.1n {end}
+
+* CALIBRATION RECORD
+* written while the run is halted, so that the frequency sweep can start during the readback
+set wr_singlescale
+set wr_vecnames
+wrdata clocks.txt clk div_clk busy code0 code1 code2 code3 code4
+shell touch calibrated
+resume
 let half = v(vdd)[0]/2
 
 * EVENTS
-meas tran t_start when v(start)=$&half rise=1
-meas tran t_busy when v(busy)=$&half rise=1
-meas tran t_done when v(done)=$&half rise=1
-meas tran t_readback when v(start)=$&half rise=2
-meas tran t_done_readback when v(done)=$&half rise=2
+{events}
 
 * WRITTEN CELLS
 meas tran q_row3 find v(xtop.xcolumn.xcell3.q) at=950n
@@ -110,11 +117,6 @@ meas tran q_row9 find v(xtop.xcolumn.xcell9.q) at=950n
 
 * RESULT WORDS
 {words}
-
-* CLOCKS
-set wr_singlescale
-set wr_vecnames
-wrdata clocks.txt clk div_clk
 .endc
 .end
 """
@@ -139,11 +141,12 @@ stop when time = 20n
 tran 0.1n {end}
 let vhi = v(vdd)[length(v(vdd))-1]
 
-* ENABLE ON ROW 3 AT CODE 0
+* ENABLE ON ROW 3 AT THE FIRST CODE
 alter vro dc=$&vhi
 alter vbusy dc=$&vhi
 alter vsel0 dc=0
 alter vsel3 dc=$&vhi
+{first}
 resume
 
 * CODE SWEEP
@@ -168,15 +171,54 @@ def cell_states():
     return "\n".join(lines)
 
 
+def target_pins(target):
+    lines = [f"* target {target}"]
+    for bit in range(10):
+        lines.append(f"Vtarget{bit} target{bit} 0 {'{vdd}' if target >> bit & 1 else 0}")
+    return "\n".join(lines)
+
+
 def word_nodes():
     return [f"{word}{bit}" for word, width in WORDS.items() for bit in range(width)]
 
 
-def word_measures():
-    lines = []
-    for prefix, time in (("cal", CALIBRATION_READ), ("read", READBACK_READ)):
-        lines += [f"meas tran {prefix}_{node} find v({node}) at={time:g}" for node in word_nodes()]
-    return "\n".join(lines)
+def reads(readback):
+    return [("cal", CALIBRATION_READ)] + ([("read", READBACK_READ)] if readback else [])
+
+
+def events(readback):
+    found = {"t_start": ("start", 1), "t_busy": ("busy", 1), "t_done": ("done", 1)}
+    if readback:
+        found.update(t_readback=("start", 2), t_done_readback=("done", 2))
+    return found
+
+
+def deck_a(folder, target, readback):
+    if readback:
+        schedule = ["* calibration from 1 us, readback from 6.01 us",
+                    ".param start_delay=1u start_width=200n start_period=5.01u"]
+    else:
+        schedule = ["* calibration alone from 1 us",
+                    ".param start_delay=1u start_width=200n start_period=20u"]
+    measures = [f"meas tran {name} when v({node})=$&half rise={rise}"
+                for name, (node, rise) in events(readback).items()]
+    words = []
+    for prefix, time in reads(readback):
+        words += [f"meas tran {prefix}_{node} find v({node}) at={time:g}" for node in word_nodes()]
+    end = READBACK_READ if readback else CALIBRATION_READ
+    body = RUN_A.replace("{initial}", cell_states()).replace("{words}", "\n".join(words))
+    body = body.replace("{saved}", " ".join(word_nodes())).replace("{targets}", target_pins(target))
+    body = body.replace("{schedule}", "\n".join(schedule)).replace("{host}", str(ROOT / "benches/host.inc"))
+    body = body.replace("{events}", "\n".join(measures)).replace("{end}", f"{end + 50e-9:g}")
+    body = body.replace("{calibrated}", f"{CALIBRATION_READ:g}")
+    parts = [
+        "calibration and pattern readback with the logic" if readback else "calibration to a lower target with the logic",
+        *common_includes(),
+        f".include {logic_wrapper(folder)}",
+        f".include {ROOT / 'benches/host_tristate.inc'}",
+        body,
+    ]
+    return "\n".join(parts)
 
 
 def common_includes():
@@ -209,31 +251,18 @@ def logic_wrapper(folder):
     return path
 
 
-def deck_a(folder):
-    body = RUN_A.replace("{initial}", cell_states()).replace("{words}", word_measures())
-    body = body.replace("{saved}", " ".join(word_nodes()))
-    parts = [
-        "calibration and pattern readback with the logic",
-        *common_includes(),
-        f".include {logic_wrapper(folder)}",
-        f".include {ROOT / 'benches/host_tristate.inc'}",
-        body,
-    ]
-    return "\n".join(parts)
-
-
-def deck_b(folder):
-    times = [SWEEP_START + code * STEP for code in range(32)]
+def deck_b(codes):
+    times = [SWEEP_START + index * STEP for index in range(len(codes))]
+    end = SWEEP_START + len(codes) * STEP
     stops = "\n".join(f"stop when time = {time:g}" for time in times[1:])
     sweep = []
-    for code in range(1, 32):
-        sweep += [f"alter vc{bit} dc={'$&vhi' if code >> bit & 1 else '0'}" for bit in range(5)]
-        sweep.append("resume")
+    for code in codes[1:]:
+        sweep += [code_pins(code), "resume"]
     body = RUN_B.replace("{stops}", stops).replace("{sweep}", "\n".join(sweep))
-    body = body.replace("{end}", f"{SWEEP_START + 32 * STEP:g}")
-    body = body.replace("{check}", f"{SWEEP_START + 32 * STEP - 10e-9:g}")
+    body = body.replace("{first}", code_pins(codes[0]))
+    body = body.replace("{end}", f"{end:g}").replace("{check}", f"{end - 10e-9:g}")
     parts = [
-        "deasserted ring frequency at every code",
+        "deasserted ring frequency at the codes that the replay can reach",
         *common_includes(),
         f".include {ROOT / 'benches/monitor_fixture.inc'}",
         f".include {ROOT / 'benches/host_tristate.inc'}",
@@ -245,11 +274,16 @@ def deck_b(folder):
     return "\n".join(parts)
 
 
-def simulate(name, writer, names):
+def code_pins(code):
+    return "\n".join(f"alter vc{bit} dc={'$&vhi' if code >> bit & 1 else '0'}" for bit in range(5))
+
+
+def simulate(name, text, names):
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve() / name
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / "calibrated").unlink(missing_ok=True)
     deck = folder / "run.sp"
-    deck.write_text(writer(folder))
+    deck.write_text(text(folder) if callable(text) else text)
     return folder, run(deck, names)
 
 
@@ -258,21 +292,85 @@ def words(figures, prefix, vdd):
             for word, width in WORDS.items()}
 
 
+class Calibration:
+    """One calibration of run A: its windows, and the code and frequency of each trial."""
+
+    def __init__(self, folder, target, vdd):
+        time, clock = read_waveform(folder / "clocks.txt", 1)
+        divided, busy, *code_bits = (read_waveform(folder / "clocks.txt", column)[1] for column in range(2, 9))
+        self.target = target
+        self.length = window_cycles(WINDOW) * CLOCK_PERIOD
+        self.busy = rising_edges(time, busy, vdd / 2)[0]
+        self.divider_edges = rising_edges(time, divided, vdd / 2)
+        self.openings = gate_openings(rising_edges(time, clock, vdd / 2), self.busy, WINDOW, SEARCH_WINDOWS)
+        self.phases = divider_phases(self.divider_edges, self.openings)
+        trials = self.openings[:TRIALS]
+        self.codes = [bus_value([np.interp(opening, time, bit) for bit in code_bits], vdd) for opening in trials]
+
+        # A trial's code holds until two cycles after its gate closes. Only the later part of
+        # that span is measured, since the ring is still settling from the step at the start.
+        self.frequencies = span_frequencies(self.divider_edges, trials + self.length / 2,
+                                            trials + self.length + 2 * CLOCK_PERIOD - 10e-9)
+
+    def reach(self):
+        known = dict(zip(self.codes, self.frequencies))
+        return replay_reach(known, TOLERANCE, self.target, WINDOW, self.openings, self.phases)
+
+    def replay(self, divider):
+        return replay_frequencies(divider, self.target, WINDOW, self.openings, self.phases)
+
+
+def sweep_codes(reach):
+    codes = set()
+    for code in reach:
+        codes.update(range(max(0, code - LEAD_CODES), code + 1))
+    return sorted(codes)
+
+
+def wait_for_record(name, job):
+    marker = Path(os.environ["SIGNOFF_DIR"]).resolve() / name / "calibrated"
+    while not marker.is_file():
+        if job.done():
+            job.result()
+            raise SystemExit(f"{name} ended without writing its calibration record")
+        sleep(2)
+
+
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
-    names_a = ["t_start", "t_busy", "t_done", "t_readback", "t_done_readback", "q_row3", "q_row9"]
-    names_a += [f"{prefix}_{node}" for prefix in ("cal", "read") for node in word_nodes()]
+    low_target = os.environ["SIGNOFF_CORNER"] in LOW_TARGET_CORNERS
+    runs = {"run_a": (TARGET, True)}
+    if low_target:
+        runs["run_low"] = (LOW_TARGET, False)
     with ThreadPoolExecutor(2) as pool:
-        job_a = pool.submit(simulate, "run_a", deck_a, names_a)
-        job_b = pool.submit(simulate, "run_b", deck_b, ["q_row3"])
-        folder_a, figures = job_a.result()
+        jobs = {}
+        for name, (target, readback) in runs.items():
+            names = ["q_row3", "q_row9", *events(readback)]
+            names += [f"{prefix}_{node}" for prefix, _ in reads(readback) for node in word_nodes()]
+            jobs[name] = pool.submit(simulate, name, partial(deck_a, target=target, readback=readback), names)
+
+        # CALIBRATION RECORDS
+        searches = {}
+        for name, job in jobs.items():
+            wait_for_record(name, job)
+            searches[name] = Calibration(Path(os.environ["SIGNOFF_DIR"]).resolve() / name, runs[name][0], vdd)
+        reach = sorted(set().union(*(search.reach() for search in searches.values())))
+        codes = sweep_codes(reach)
+        job_b = pool.submit(simulate, "run_b", deck_b(codes), ["q_row3"])
+        results_a = {name: job.result() for name, job in jobs.items()}
         folder_b, figures_b = job_b.result()
 
     # RUN A
+    figures = results_a["run_a"][1]
     if not figures["t_start"] < figures["t_busy"] < figures["t_done"] < ROW_CHANGE:
         raise SystemExit("the calibration did not finish before the row pin moved")
     if not ROW_CHANGE < figures["t_readback"] < figures["t_done_readback"] < READBACK_READ:
         raise SystemExit("the readback did not finish before its words were read")
+    for name, (folder, found) in results_a.items():
+        if not found["t_start"] < found["t_busy"] < found["t_done"] < CALIBRATION_READ:
+            raise SystemExit(f"the calibration of {name} did not finish before its words were read")
+        if abs(found["t_busy"] - searches[name].busy) > 1e-12:
+            raise SystemExit(f"the calibration record of {name} places busy elsewhere than its measure")
     calibration = words(figures, "cal", vdd)
     readback = words(figures, "read", vdd)
 
@@ -280,49 +378,58 @@ def main():
     if figures_b["q_row3"] > 0.1 * vdd:
         raise SystemExit("row 3 of the frequency sweep does not hold the written 0")
     time, signal = read_waveform(folder_b / "ro.txt")
-    starts = SWEEP_START + STEP * np.arange(32) + SETTLE
-    ring = span_frequencies(rising_edges(time, signal, vdd / 2), starts, starts - SETTLE + STEP)
-    divider = ring / 2
+    starts = SWEEP_START + STEP * np.arange(len(codes)) + SETTLE
+    swept = dict(zip(codes, span_frequencies(rising_edges(time, signal, vdd / 2), starts, starts - SETTLE + STEP)))
+    ring = {code: swept[code] for code in reach}
+    divider = {code: hertz / 2 for code, hertz in ring.items()}
 
     # MODEL
-    time, clock = read_waveform(folder_a / "clocks.txt", 1)
-    _, divided = read_waveform(folder_a / "clocks.txt", 2)
-    divider_edges = rising_edges(time, divided, vdd / 2)
-    openings = gate_openings(rising_edges(time, clock, vdd / 2), figures["t_busy"], WINDOW, SEARCH_WINDOWS)
-    phases = divider_phases(divider_edges, openings)
-    model = replay_frequencies(divider, TARGET, WINDOW, openings, phases)
+    # A code outside the reach raises here and fails the bench.
+    models = {name: search.replay(divider) for name, search in searches.items()}
+    if low_target and models["run_low"].code >= 1 << 4:
+        raise SystemExit(f"the model calls for code {models['run_low'].code} at target {LOW_TARGET}, "
+                         "so that calibration no longer clears the MSB")
 
     # RECORDS
     # run_a_count is what run A's divider gave in the same window, whatever its code, and
     # margin_pct the change of f(code) that would move the model's count by one
-    length = window_cycles(WINDOW) * CLOCK_PERIOD
     results = Path(os.environ["SIGNOFF_DIR"])
     with open(results / "ring.csv", "w") as table:
         table.write("code,ring_hz\n")
-        for code, hertz in enumerate(ring):
+        for code, hertz in ring.items():
             table.write(f"{code},{hertz:.6e}\n")
     with open(results / "model.csv", "w") as table:
-        table.write("window,open_s,phase,model_code,model_count,run_a_count,margin_pct\n")
-        for index, (code, count) in enumerate(model.trials):
-            own = count_edges(divider_edges, openings[index], openings[index] + length)
-            periods = divider[code] * length
-            margin = min(abs(phases[index] + count - periods), abs(phases[index] + count - 1 - periods)) / periods
-            table.write(f"{index},{openings[index]:.6e},{phases[index]:.4f},{code},{count},{own},"
-                        f"{100 * margin:.3f}\n")
+        table.write("target,window,open_s,phase,model_code,model_count,run_a_code,run_a_count,run_a_hz,margin_pct\n")
+        for search, model in zip(searches.values(), models.values()):
+            for index, (code, count) in enumerate(model.trials):
+                opening, phase = search.openings[index], search.phases[index]
+                own = count_edges(search.divider_edges, opening, opening + search.length)
+                periods = divider[code] * search.length
+                margin = min(abs(phase + count - periods), abs(phase + count - 1 - periods)) / periods
+                seen = (search.codes[index], f"{search.frequencies[index]:.6e}") if index < TRIALS else ("", "")
+                table.write(f"{search.target},{index},{opening:.6e},{phase:.4f},{code},{count},{seen[0]},{own},"
+                            f"{seen[1]},{100 * margin:.3f}\n")
 
     # FIGURES
     rows = {3: (calibration["count_off"], calibration["count_on"]),
             9: (readback["count_off"], readback["count_on"])}
     errors = sum(row_bit(off, on, THRESHOLD) != PATTERN[row] for row, (off, on) in rows.items())
-    print(f"code_error = {abs(calibration['code'] - model.code)}")
+    print(f"code_error = {abs(calibration['code'] - models['run_a'].code)}")
     print(f"pattern_errors = {errors}")
     print(f"code = {calibration['code']}")
-    print(f"code_model = {model.code}")
+    print(f"code_model = {models['run_a'].code}")
     for row, (off, on) in rows.items():
         print(f"count_off_row{row} = {off}")
         print(f"count_on_row{row} = {on}")
     print(f"status = {calibration['status']}")
     print(f"done_us = {(figures['t_done'] - figures['t_start']) * 1e6:.4f}")
+    if low_target:
+        low = words(results_a["run_low"][1], "cal", vdd)
+        print(f"code_error_low_target = {abs(low['code'] - models['run_low'].code)}")
+        print(f"code_low_target = {low['code']}")
+        print(f"code_model_low_target = {models['run_low'].code}")
+        print(f"status_low_target = {low['status']}")
+    print(f"codes_swept = {len(codes)}")
 
 
 if __name__ == "__main__":
