@@ -202,11 +202,11 @@ def deck_a(folder, target, readback):
                     ".param start_delay=1u start_width=200n start_period=20u"]
     measures = [f"meas tran {name} when v({node})=$&half rise={rise}"
                 for name, (node, rise) in events(readback).items()]
-    words = []
+    finds = []
     for prefix, time in reads(readback):
-        words += [f"meas tran {prefix}_{node} find v({node}) at={time:g}" for node in word_nodes()]
+        finds += [f"meas tran {prefix}_{node} find v({node}) at={time:g}" for node in word_nodes()]
     end = READBACK_READ if readback else CALIBRATION_READ
-    body = RUN_A.replace("{initial}", cell_states()).replace("{words}", "\n".join(words))
+    body = RUN_A.replace("{initial}", cell_states()).replace("{words}", "\n".join(finds))
     body = body.replace("{saved}", " ".join(word_nodes())).replace("{targets}", target_pins(target))
     body = body.replace("{schedule}", "\n".join(schedule)).replace("{host}", str(ROOT / "benches/host.inc"))
     body = body.replace("{events}", "\n".join(measures)).replace("{end}", f"{end + 50e-9:g}")
