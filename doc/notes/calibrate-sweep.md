@@ -6,7 +6,7 @@ The calibrate bench replays the logic's search on a table of settled ring freque
 
 Every trial window of run A gives us its code, read from the code bus at the gate opening, and the divider frequency at that code. We take the table to lie within 1 % of that frequency at each trial code. Between and beyond the trial codes we only assume that the frequency rises with the code, so a code's frequency is bounded by the nearest trial codes below and above it. With run A's opening and phase for each window, these bounds give a range of counts for every code in every window. The search tree is then walked from code 16, taking both branches wherever the range of counts straddles the target. The replay raises on any code outside the resulting set, so the bench fails rather than use a code that was never swept.
 
-At tt the reach of each calibration was exactly its own path of five codes.
+At tt and at ss_cold the reach of each calibration was exactly its own path of five codes. The trial frequencies of the logic runs were within 0.47 % of run B at tt and within 0.21 % at ss_cold.
 
 ## Settling after a code step
 
@@ -21,10 +21,11 @@ With the two lead-in codes, the reached codes came out within 0.01 % of the full
 
 Run B depends on run A's trials, so run A halts at 5.7 us, after the calibration, writes its record and resumes. Run B starts from that record while run A goes on with the readback.
 
-| tt | Full sweep | Reached codes |
-|---|---|---|
-| Codes swept in run B | 32 | 17 (both calibrations) |
-| Run B (s) | 545 | 329 |
-| Bench wall time (s) | 548 | 597 |
+| | tt, all codes | tt, reached codes | ss_cold, reached codes |
+|---|---|---|---|
+| Codes swept in run B | 32 | 17 (both calibrations) | 12 |
+| Run A (s) | 386 | 370 | 319 |
+| Run B (s) | 545 | 329 | 224 |
+| Bench wall time (s) | 548 | 597 | 439 |
 
-The tt run also carries the calibration to the lower target (244 s), which the other corners do not run.
+The tt run also carries the calibration to the lower target (244 s, in parallel with run A), which the other corners do not run.
