@@ -7,14 +7,16 @@ XM1N a sns vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 
 * PULSE STRETCH
 * The trip reaches pd_n through fast edges. The end of the precharge waits for a2 to
-* discharge its MIM through a device on the leg mirror's gate line. That device sinks
-* about 4 uA at every corner, so this part of T_loop follows the bias, not the corner.
+* discharge through six leg units on the mirror's gate line, 3 uA that follows the bias
+* rather than the corner. With the units above their switch, closing it discharges only
+* the small node n5, and a2 then falls at the units' saturated current. Below the switch,
+* their triode channel took a2's charge at once, and the pulse spread was 6%, not 0.9%.
 XM5P a2 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XM5N a2 a n5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XM5S n5 ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XC5 a2 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XM6P a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM6N a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM5S a2 ibias n5 vss sky130_fd_pr__nfet_01v8 w=3 l=16 nf=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM5N n5 a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* 0.6 um gates on the slow node hold the threshold spread down
+XM6P a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM6N a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * LOOP ENABLE
 * b = !(a3 & ro_en), so pd_n stays low and rbl precharged while idle
