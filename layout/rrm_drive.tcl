@@ -12,6 +12,8 @@ set logic_w     0.42
 set logic_l     0.15
 set cap_w       5.0
 set cap_l       5.0
+set step_cap_w  {1.35 1.98 2.88 4.14 5.94}  ;# code bits 0 to 4
+set step_cap_l  {1.35 1.98 2.88 4.14 5.94}
 
 # LEG ROW
 # One slot per unit, bottom to top: D dummy, R reference diode, 0 to 4 leg bit.
@@ -90,9 +92,9 @@ proc device {name type params} {
     sky130::${type}_draw [dict merge [sky130::${type}_defaults] $fixed $params]
 }
 
-proc place {name x y} {
+proc place {name x y args} {
     load rrm_drive
-    getcell $name child 0 0 parent ${x}um ${y}um
+    getcell $name {*}$args child 0 0 parent ${x}um ${y}um
 }
 
 # ROW CHECK
@@ -117,6 +119,12 @@ load rrm_drive_cap -silent
 box values 0 0 0 0
 sky130::sky130_fd_pr__cap_mim_m3_1_draw \
     [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $cap_w l $cap_l]]
+foreach bit {0 1 2 3 4} {
+    load rrm_drive_step$bit -silent
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+        [list w [lindex $step_cap_w $bit] l [lindex $step_cap_l $bit]]]
+}
 
 load rrm_drive -silent
 
@@ -331,6 +339,82 @@ rect met2 [expr {$x_pre_drain - 0.16}] [expr {$y_rbl - 0.16}] [expr {$x_pre_drai
 rect poly [expr {$x_pre - 0.075}] $y_pin [expr {$x_pre + 0.075}] $y_p
 poly_contact $x_pre $y_pin
 mcon_at $x_pre $y_pin 0.145 0.285
+
+# CODE-STEP INVERTERS
+# A second pmos row sits on the strip's vdd rail, with its nmos row and a vss tap
+# strip above it, in the free field under the buses. Each inverter's gate lies
+# under its own leg bus, and code and codeb climb in the gaps beside it.
+set y_step_p [expr {$y_vdd + $tap_space + $logic_w / 2.0}]
+set y_step_n [expr {$y_step_p + $logic_w + $gap}]
+set y_step_gate [expr {($y_step_p + $y_step_n) / 2.0}]
+set y_step_out [expr {$y_step_n + $logic_w / 2.0 + 0.35}]
+set y_step_vss [expr {$y_step_out + 0.55}]
+set y_code_jog [expr {$y_vdd - 0.95}]
+rect nwell [expr {$x_bus(0) - 0.9}] [expr {$y_vdd + 0.4}] [expr {$x_right + 0.3}] [expr {$y_step_p + $logic_w / 2.0 + 0.5}]
+tap_strip psc psd $x_tap_right [expr {$x_bus(4) + 0.4}] $y_step_vss
+
+foreach k $legs {
+    set x_gate $x_bus($k)
+    set x_input [expr {$x_gate - 0.57}]
+    set x_output [expr {$x_gate + 0.22}]
+    set x_stack [expr {$x_gate + 0.63}]
+    place rrm_drive_plogic $x_gate $y_step_p
+    place rrm_drive_nlogic $x_gate $y_step_n
+    rect poly [expr {$x_gate - 0.075}] $y_step_p [expr {$x_gate + 0.075}] $y_step_n
+    to_rail [expr {$x_gate - 0.22}] $y_step_p $y_vdd
+    to_rail [expr {$x_gate - 0.22}] $y_step_n $y_step_vss
+
+    # code from the switch's gate pad, over the vdd rail on metal2
+    # The riser is narrowed on its right to clear the precharge drain's via beside leg 4.
+    rect met1 [expr {$x_output - 0.115}] [expr {$y_pin - 0.145}] [expr {$x_output + 0.025}] [expr {$y_code_jog + 0.115}]
+    rect met1 [expr {$x_input - 0.13}] [expr {$y_code_jog - 0.115}] [expr {$x_output + 0.115}] [expr {$y_code_jog + 0.115}]
+    via1_at $x_input $y_code_jog
+    rect met2 [expr {$x_input - 0.16}] [expr {$y_code_jog - 0.13}] [expr {$x_input + 0.16}] [expr {$y_step_gate + 0.13}]
+    via1_at $x_input $y_step_gate
+    mcon_at $x_input $y_step_gate
+    poly_contact $x_input $y_step_gate
+    rect poly $x_input [expr {$y_step_gate - 0.075}] $x_gate [expr {$y_step_gate + 0.075}]
+
+    # codeb up to metal3
+    foreach y [list $y_step_p $y_step_n] {
+        rect mcon [expr {$x_output - 0.085}] [expr {$y - 0.085}] [expr {$x_output + 0.085}] [expr {$y + 0.085}]
+    }
+    rect met1 [expr {$x_output - 0.115}] [expr {$y_step_p - 0.145}] [expr {$x_output + 0.115}] [expr {$y_step_out + 0.115}]
+    rect met1 [expr {$x_output - 0.115}] [expr {$y_step_out - 0.115}] [expr {$x_stack + 0.13}] [expr {$y_step_out + 0.115}]
+    via1_at $x_stack $y_step_out
+    via2_at $x_stack $y_step_out
+    set x_codeb($k) $x_stack
+}
+
+# CODE-STEP MIMS
+# A column over the leg row, rotated so that each bottom plate's own via3 strip
+# faces away from the buses. The kit's generator puts the capm centre 0.73 um
+# left of the cell origin, and the bottom plates stay 1.34 um clear of any
+# other capm (capm.11).
+set x_step_right 7.5
+set y_step_next 0.0
+set x_spine $x_ibias
+foreach k $legs {
+    set side_w [lindex $step_cap_w $k]
+    set side_l [lindex $step_cap_l $k]
+    set y [expr {$y_step_next + $side_l / 2.0}]
+    place rrm_drive_step$k [expr {$x_step_right - $side_w / 2.0 - 0.73}] $y 180
+    set y_step($k) $y
+    set y_step_next [expr {$y + $side_l / 2.0 + 1.6}]
+
+    # top plate to the ibias spine
+    rect met4 [expr {$x_step_right - $side_w / 2.0}] [expr {$y - 0.2}] [expr {$x_spine + 0.2}] [expr {$y + 0.2}]
+
+    # bottom plate to its inverter
+    rect met3 [expr {$x_step_right}] [expr {$y - 0.15}] [expr {$x_codeb($k) + 0.15}] [expr {$y + 0.15}]
+    rect met3 [expr {$x_codeb($k) - 0.15}] $y_step_out [expr {$x_codeb($k) + 0.15}] [expr {$y + 0.15}]
+}
+
+# ibias spine, dropped onto the ibias bus between the gate line taps
+set y_spine_via [slot_y $middle]
+rect met4 [expr {$x_spine - 0.2}] [expr {$y_step(0) - 0.2}] [expr {$x_spine + 0.2}] [expr {$y_spine_via + 0.2}]
+via3_at $x_spine $y_spine_via
+via2_at $x_spine $y_spine_via
 
 # PORTS
 proc pin {name layer x y} {
