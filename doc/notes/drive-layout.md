@@ -12,7 +12,7 @@ The 41 matched units (10 reference diodes and the 31 units of legs 0 to 4) are p
 
 The gates of the active units are one poly sheet (ibias), with the field between units filled. It is contacted beside the middle unit, out past the drain ends. Sources run to a 2 um metal1 vss bar on the left over a tap column. Each drain leaves to the right on its own metal1 strip and drops onto one of six metal2 buses (ibias at the left, then leg0 to leg4 at a 1.2 um pitch) that run along the row. The reference drains join the ibias bus, and the leg buses run down to their switches.
 
-The base leg is twelve more units of the same cell below the row, with their drains joined on one metal1 strip to rbl. The MIM (3 by 3 um) sits over them. Its top plate leaves on metal4 to an rbl via stack above the plate, and its bottom plate is tied to the vss bar on metal3.
+The base leg is twelve more units of the same cell below the row, with their drains joined on one metal1 strip to rbl. The rbl MIM (XCQ, 5 by 5 um) sits over them. Its top plate leaves on metal4 to an rbl via stack above the plate, and its bottom plate is tied to the vss bar on metal3.
 
 The switches, the clamp, the enable inverter, the keeper and the precharge form a strip at the bottom with an nmos row, a pmos row in its own well and tap rows on both sides. Each switch's source sits under its leg bus, so the bus lands on it with a stacked via. The switch drains, the precharge drain and the base leg's drain meet on one metal2 line under the nmos row, so rbl stays on metal1 and metal2 except for the MIM's plate. The clamp shares one gate line with the keeper, and the enable inverter drives it on metal1. A second tap column sits beside the drain ends, because the left column is more than 15 um from them (LU.2).
 
@@ -26,22 +26,48 @@ The switches, the clamp, the enable inverter, the keeper and the precharge form 
 | vdd | metal1 | strip's ntap rail |
 | vss | metal1 | left bar |
 
+## Code-step compensation
+
+The five code-step inverters (XMCI0 to XMCI4) form a second pmos row on the strip's vdd rail, with their nmos row and a vss tap strip above it. They fill the field under the leg buses beside the base leg, so they cost no area. Each inverter's gate lies under its own leg bus. Its code input is taken from the switch's gate pad and crosses the vdd rail on metal2 in the gap left of the bus, and its codeb output climbs to metal3 in the gap on the right.
+
+The five MIMs (XCK0 to XCK4) are stacked in one column over the leg row, smallest at the bottom, with their capm right edges aligned 0.5 um inside the units' gate ends. They are placed rotated by 180 degrees, so each bottom plate's via3 strip faces away from the buses. Their capm outlines are 1.6 um apart, because a bottom plate must stay 1.34 um clear of any other capm (capm.11). Each top plate leaves to the right on a metal4 stub to a metal4 spine over the ibias bus, and the spine drops onto the bus at the middle slot, between the two gate line taps. Each codeb runs on metal3 from its inverter up the gap beside its leg bus and turns left into its bottom plate, so no two codeb lines cross.
+
+| MIM | Code bit | w = l (um) | Top plate | Bottom plate |
+|---|---|---|---|---|
+| XCK0 | 0 | 1.35 | ibias | codeb0 |
+| XCK1 | 1 | 1.98 | ibias | codeb1 |
+| XCK2 | 2 | 2.88 | ibias | codeb2 |
+| XCK3 | 3 | 4.14 | ibias | codeb3 |
+| XCK4 | 4 | 5.94 | ibias | codeb4 |
+
+The sizes are the lists `step_cap_w` and `step_cap_l` at the top of `layout/rrm_drive.tcl`, and LVS matches every one of them against the schematic.
+
 ## Results
 
-All figures are on the extracted block unless marked schematic. The leg current and the current with ro_en low come from `signoff run signoff/rrm_drive.toml` (bench `benches/rrm_drive_alone.sp`, code 16, rbl held at VDD - 0.3 V, 5 uA of bias behind 50 MOhm) with the 3 by 3 um MIM, and the schematic row from `signoff sim signoff/rrm_drive.toml drive_alone --schematic` on the schematic with the twelve-finger base leg. The spread comes from `signoff sim` with 200 mismatch samples at tt, and the start-up from `mirror_start` with the drive's layout entered in a scratch copy of the models configuration. These two were run before the MIM was reduced and have not been rerun.
+All figures are on the extracted block unless marked schematic. The leg current, the current with ro_en low, the area and the wiring come from `signoff run -j 2 signoff/rrm_drive.toml` on the layout with the code-step compensation (bench `benches/rrm_drive_alone.sp`, code 16, rbl held at VDD - 0.3 V, 5 uA of bias behind 50 MOhm). The schematic rows come from `signoff sim signoff/rrm_drive.toml drive_alone --schematic --corner C` on the same schematic. The spread comes from `signoff sim` with 200 mismatch samples at tt, and the start-up from `mirror_start` with the drive's layout entered in a scratch copy of the models configuration. These two were run on an earlier layout, before the rbl MIM was resized and the code-step compensation was added, and have not been rerun.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Leg current at code 16 (uA) | 13.963 | 13.926 | 13.989 |
-| Leg current at code 16, schematic (uA) | 13.963 | 14.125 | 13.805 |
-| Current into rbl with ro_en low (nA) | 0.041 | 0.039 | -2.89 |
+| Leg current at code 16 (uA) | 13.963 | 13.926 | 13.990 |
+| Leg current at code 16, schematic (uA) | 13.963 | 14.125 | 13.806 |
+| Current into rbl with ro_en low (nA) | 0.042 | 0.039 | -2.15 |
+| Current into rbl with ro_en low, schematic (nA) | 0.026 | 0.025 | -2.17 |
 | Leg current spread, 1 sigma, code 16 | 0.31% | | |
 | Leg current spread, 1 sigma, code 15 | 0.31% | | |
 | mirror_start settle time (ns) | | 865.4 | 869.8 |
 
 The negative current at ff_hot is the precharge device's leakage into rbl, not leg current. The specification row accepts 13.3 to 14.7 uA (28 units of 0.5 uA within 5%). That is wide enough for the mirror's own ratio error (the reference sits at 0.9 to 1 V of drain voltage against 1.5 V on the legs) and a little over one code step at code 16 (3.6%).
 
-The cell is 1764 um2, unchanged by the smaller MIM, which sits inside the base leg's outline. Extraction puts 8.8 fF of wiring on rbl (4.3 fF to vss, 2.0 fF to ibias, 1.1 fF to vdd, under 0.5 fF to each other net), and 124.5 fF on all nets together. Most of the coupling to ibias is between the base units' drain contacts and the gate sheet. The gate line carries several picofarads of gate capacitance, so the resulting kick on ibias from a full rbl swing is under 1 mV.
+The cell is 27.52 by 63.09 um (1736.2 um2), unchanged by the code-step compensation. Extraction puts 167.2 fF of wiring on all nets together. The wiring on the two nets that set the ring's timing is listed below.
+
+| Net | Total (fF) | Largest parts (fF) |
+|---|---|---|
+| rbl | 10.4 | vss 5.9, ibias 2.1, vdd 0.8, leg4 0.4, under 0.2 to each other net |
+| ibias | 87.6 | vss 64.5, codeb4 5.9, codeb3 3.3, leg4 2.5, rbl 2.1, leg0 2.1, codeb2 2.0, leg3 1.5, codeb1 1.3, codeb0 0.9, under 0.6 to each other net |
+
+Most of the coupling from rbl to ibias is between the base units' drain contacts and the gate sheet. The gate line carries several picofarads of gate capacitance, so the resulting kick on ibias from a full rbl swing is under 1 mV.
+
+The wiring from each codeb to ibias comes on top of its MIM and grows with the plate's area, at about 0.1 fF per um2. It is 19% of XCK0's value (about 4.7 fF with the kit's area and perimeter terms) and 8% of XCK4's (about 75 fF), so the small steps gain more than the large ones. We estimate that most of it is metal4 over metal3 inside the capm outlines, which the MIM model already covers, so the extracted netlist is likely to overstate it. The rest is the bottom plates over the gate sheet. The code-step settling has not been simulated on the extracted block.
 
 ## Base leg drawn as units
 
