@@ -9,8 +9,8 @@ Vstart start_src 0 pulse(0 {vdd} {start_delay} 100p 100p {start_width - 100p} {s
 Rstart start_src start 1k
 
 * HOST BIAS
-* 5 uA while busy, turned on through a 50 ns filter, 50 MOhm source impedance
+* 6 uA while busy, turned on through a 50 ns filter, 50 MOhm source impedance
 Rbf busy bias_on 50k
 Cbf bias_on 0 1p
-Bbias vdd ibias I = 5u * max(0, min(1, v(bias_on)/{vdd}))
+Bbias vdd ibias I = 6u * max(0, min(1, v(bias_on)/{vdd}))
 Rbias ibias 0 50meg

@@ -5,8 +5,8 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 
 * HOST BIAS
-* 5 uA with a 50 MOhm output impedance, as the host's bias generator
-ibias vdd ibias 5u
+* 6 uA with a 50 MOhm output impedance, as the host's bias generator
+ibias vdd ibias 6u
 rbias ibias vss 50meg
 
 * CONTROLS

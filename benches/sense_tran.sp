@@ -5,8 +5,8 @@ Ven en 0 {vdd}
 Vrbl rbl_src 0 pwl(0 {vdd} 5n {vdd} 17n {vdd - 0.9})
 Rrbl rbl_src rbl 1k
 xsense rbl en en pd_n sns wlg vdd 0 rrm_sense
-* leg mirror gate line for the restore block's precharge timer, 5 uA into ten units
-Ibias vdd ibias 5u
+* leg mirror gate line for the restore block's precharge timer, 6 uA into ten units
+Ibias vdd ibias 6u
 Xbias ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=5 l=16 nf=10 ad=1.45 as=1.45 pd=15.8 ps=15.8
 xrestore sns en ibias pd_n clk_ro vdd 0 rrm_restore
 * wordline driver input as the wlg load

@@ -13,7 +13,7 @@ XMCLAMP ibias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 XMKEEP rblb enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * MIRROR REFERENCE
-* 10 diode units at 0.5 uA each from the 5 uA host bias
+* 10 diode units at 0.6 uA each from the 6 uA host bias
 * 0.5/16 units of 8 um2 in strong inversion: 0.31% leg spread at a fixed code
 XMREF0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMREF1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -28,7 +28,7 @@ XMREF9 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 
 
 * DISCHARGE CHARGE
 * small MIM tops up rbl, so the tt code sits near mid-array at 100 MHz
-XCQ rbl vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCQ rbl vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * BASE LEG
 * 12 unit fingers, hard-wired to rbl; one 6 um finger would sit in another width bin and carry 27% more

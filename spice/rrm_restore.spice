@@ -7,7 +7,7 @@ XM1N a sns vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 
 * PULSE STRETCH
 * The trip reaches pd_n through fast edges. The end of the precharge waits for a2 to
-* discharge through six leg units on the mirror's gate line, 3 uA that follows the bias
+* discharge through six leg units on the mirror's gate line, 3.6 uA that follows the bias
 * rather than the corner. With the units above their switch, closing it discharges only
 * the small node n5, and a2 then falls at the units' saturated current. Below the switch,
 * their triode channel took a2's charge at once, and the pulse spread was 6%, not 0.9%.
