@@ -27,6 +27,32 @@ A cell whose spread is large enough carries 5 to 10 times the leg current, where
 2. Cell with 0.42/1 access devices (51 uA), leg units of 1/2 um. R squared 0.030. The cell spread rises to 1.7%, but the sensitivity is saturated near 0.75.
 3. Cell with 0.42/5 access devices, leg units of 0.5/8 um (4 um2 each, four times the area). R squared 0.034. The monitor's own spread in S halves to 0.0037, which is kept in the design (the mirror still settles in 590 ns at ss_cold), but the cell's 0.7% spread is still far below it.
 
-## Best figure
+## Best figure on the long-channel cell
 
 R squared 0.25 in the whole signoff run of the design as it stands (attempt 3 sizes with the switch wells held at vdd, mismatch bench at tt, seeds 101 to 120). The same sizes gave 0.034 and 0.088 before the well fix, which shows how little of the spread the cell explains. Reaching 0.85 needs a cell whose read current spreads by about 4.5% at a current near the leg current, or a monitor matched to about a quarter of its present spread. Neither is reachable with the kit's devices at the sizes this design can afford.
+
+## Logic-rule cell
+
+The cell is now a logic-rule cell (note "Logic-rule cell and its read current"), whose read current spreads by 7.7% over the mismatch set at 146 uA. The first circuit's attempts above were made on the long-channel cell and no longer apply. We set the plan's equation with the spreads of the monitor's blocks measured at tt, before each mismatch run:
+
+    S = 1 - (T_loop + t_WL0 + Q / (I_leg + I_cell)) / (T_loop + Q / I_leg)
+
+| Term | Spread (1 sigma) | Measured on |
+|---|---|---|
+| cell read current | 7.7% | the mismatch bench's 20 seeds |
+| leg current at a fixed code | 0.31% | the drawn drive, 200 samples at code 16 |
+| sense trip, so Q | 1.1%, then 0.46% | 40 sensing stages in one deck, before and after the pair was enlarged |
+| precharge pulse, most of T_loop | 100 ps, then 22 ps | 30 restore blocks in one deck with a common sns pulse and bias |
+| wordline start t_WL0 | 5 ps, assumed | not measured |
+
+With the operating point at tt (T_off 10.3 ns, T_on 6.1 ns, I_leg 13.5 uA, Q 67 fC, so T_loop 5.3 ns and the asserted discharge 0.42 ns) the equation gives R squared of 0.31 with a 100 ps pulse spread and 0.76 with a 16 ps one. The cell's term is 8.3e-6 in variance. T_loop, at 0.04 per ns of sensitivity, outweighs it as soon as its spread passes about 70 ps. The power limit is what keeps T_loop long and the discharge short (note "Active power with the logic-rule cell"), so even a well-matched monitor leaves R squared near 0.75 to 0.8 at this operating point.
+
+## Attempts on the logic-rule cell
+
+1. First ring on the new cell: sensing pair 4/0.35 and 0.42/1 (trip spread 1.1% of the droop), precharge stretched by long-channel stages, code 10, the bench at the default reltol with 10-period windows. R squared 0.72, with a sensitivity spread of 0.0055 (`signoff sim signoff/readringmonitor.toml mismatch --corner tt` on the design of the commit that re-centred the ring).
+2. The bench at reltol 1e-4 over 20 deasserted and 40 asserted periods at code 15, the sensing pair at 16/0.5 and 1.2/2 (0.46%), and the precharge end timed from the leg bias through a 2/8 device below its switch. R squared 0.33, sensitivity spread 0.0070, f_off spread 1.53% (same command, on the design of the commit that timed the precharge from the leg bias). The equation had predicted 0.31: the 2/8 device sat near threshold under its switch, and its triode channel took a2's charge at once, so the pulse spread was 100 ps.
+3. Six leg units above their switch as the timer (22 ps of pulse spread), 6 uA of bias. The figure is in the pending list and in the README, from the whole run.
+
+## Best figure
+
+Listed as unmet in the pending list with the figure of the last whole run. To clear 0.85 at 150 uW the monitor's own terms must fall to about a third of the cell's: a T_loop spread under 10 ps with the discharge a larger part of T_on, which costs power that the limit does not leave.
