@@ -43,7 +43,7 @@ with both frequencies taken at the same leg code. The logic calibrates the leg c
 | vdd, vss | supply | 1.62 to 1.98 V, RO and logic |
 | vddh | supply | 2.97 to 3.63 V, switch gates |
 | vcell | supply | column cells, 1.8 V nominal |
-| ibias | input | 2 uA sunk by the mirror while busy is high |
+| ibias | input | 6 uA sunk by the mirror while busy is high |
 | bl, blb | inout | column bitlines on the host side |
 | whost | input | host access to the selected row while the monitor is idle |
 | clk | input | reference clock, 25 MHz |

@@ -25,6 +25,10 @@ Every total also holds 9 uW for the 5 uA bias.
 
 ## Result
 
-The power bench gives 141.6 uW at tt at the calibrated code 15, with f_on 165 MHz (`signoff sim signoff/readringmonitor.toml trim power --corner tt,...,fs_hot --samples 0`, design as of the commit that narrowed the precharge). The calibrated codes are 9 (fs_hot) to 27 (ss_cold), and sensitivity is 0.30 (ss_cold) to 0.43.
+Two later changes moved the point again. The 2/8 timer device sat near threshold below its switch and spread the precharge pulse by 100 ps, so the timer became six leg units above the switch (note "R squared of sensitivity against read current"). Those units, with the restore block now on the mirror start-up bench, slowed the mirror past the 24-cycle wait, so the bias went from 5 to 6 uA, and the rbl MIM went to 4 by 4 um to keep the codes and the power in place.
 
-The margin is 8 uW. The asserted ring at 165 MHz, a T_loop near 4.5 ns rather than the plan's 2.5 to 3 ns, is what buys it. It also lowers the sensitivity and weighs the T_loop spread more in R squared (note "R squared of sensitivity against read current").
+The power bench then gives 145.6 uW at tt at the calibrated code 10, with f_on 178 MHz, on the drawn switches, level shifter, sense and drive as extracted (`signoff sim signoff/readringmonitor.toml trim power --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0`, commit "rbl MIM at 4 um for power margin on the extracted core"). The calibrated codes are 5 (fs_hot) to 23 (ss_cold), and sensitivity is 0.25 (ss_cold) to 0.51 (ff_hot).
+
+The margin is 4 uW. The asserted ring at 178 MHz, with T_loop near 5 ns rather than the plan's 2.5 to 3 ns, is what buys it. It also lowers the sensitivity and weighs the T_loop spread more in R squared.
+
+The power bench prints the total only. The split by block above comes from the ring deck, which is not part of the project's benches.

@@ -12,7 +12,7 @@ The 41 matched units (10 reference diodes and the 31 units of legs 0 to 4) are p
 
 The gates of the active units are one poly sheet (ibias), with the field between units filled. It is contacted beside the middle unit, out past the drain ends. Sources run to a 2 um metal1 vss bar on the left over a tap column. Each drain leaves to the right on its own metal1 strip and drops onto one of six metal2 buses (ibias at the left, then leg0 to leg4 at a 1.2 um pitch) that run along the row. The reference drains join the ibias bus, and the leg buses run down to their switches.
 
-The base leg is twelve more units of the same cell below the row, with their drains joined on one metal1 strip to rbl. The rbl MIM (XCQ, 5 by 5 um) sits over them. Its top plate leaves on metal4 to an rbl via stack above the plate, and its bottom plate is tied to the vss bar on metal3.
+The base leg is twelve more units of the same cell below the row, with their drains joined on one metal1 strip to rbl. The rbl MIM (XCQ, 4 by 4 um) sits over them. Its top plate leaves on metal4 to an rbl via stack above the plate, and its bottom plate is tied to the vss bar on metal3.
 
 The switches, the clamp, the enable inverter, the keeper and the precharge form a strip at the bottom with an nmos row, a pmos row in its own well and tap rows on both sides. Each switch's source sits under its leg bus, so the bus lands on it with a stacked via. The switch drains, the precharge drain and the base leg's drain meet on one metal2 line under the nmos row, so rbl stays on metal1 and metal2 except for the MIM's plate. The clamp shares one gate line with the keeper, and the enable inverter drives it on metal1. A second tap column sits beside the drain ends, because the left column is more than 15 um from them (LU.2).
 
@@ -44,19 +44,15 @@ The sizes are the lists `step_cap_w` and `step_cap_l` at the top of `layout/rrm_
 
 ## Results
 
-All figures are on the extracted block unless marked schematic. The leg current, the current with ro_en low, the area and the wiring come from `signoff run -j 2 signoff/rrm_drive.toml` on the layout with the code-step compensation (bench `benches/rrm_drive_alone.sp`, code 16, rbl held at VDD - 0.3 V, 5 uA of bias behind 50 MOhm). The schematic rows come from `signoff sim signoff/rrm_drive.toml drive_alone --schematic --corner C` on the same schematic. The spread comes from `signoff sim` with 200 mismatch samples at tt, and the start-up from `mirror_start` with the drive's layout entered in a scratch copy of the models configuration. These two were run on an earlier layout, before the rbl MIM was resized and the code-step compensation was added, and have not been rerun.
+All figures are on the extracted block. The leg current comes from `signoff run -j 2 signoff/rrm_drive.toml` on the layout with the code-step compensation, the 4 um rbl MIM and 6 uA of bias behind 50 MOhm (bench `benches/rrm_drive_alone.sp`, code 16, rbl held at VDD - 0.3 V). The start-up comes from `signoff sim signoff/readringmonitor.toml mirror_start`, whose bench now also hangs the restore block's precharge timer on the gate line, run on the same design with the rbl MIM at 5 um (which the start-up does not see). The spread was run on an earlier layout with 5 uA of bias and has not been rerun.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Leg current at code 16 (uA) | 13.963 | 13.926 | 13.990 |
-| Leg current at code 16, schematic (uA) | 13.963 | 14.125 | 13.806 |
-| Current into rbl with ro_en low (nA) | 0.042 | 0.039 | -2.15 |
-| Current into rbl with ro_en low, schematic (nA) | 0.026 | 0.025 | -2.17 |
-| Leg current spread, 1 sigma, code 16 | 0.31% | | |
-| Leg current spread, 1 sigma, code 15 | 0.31% | | |
-| mirror_start settle time (ns) | | 865.4 | 869.8 |
+| Leg current at code 16 (uA) | 16.71 | | |
+| mirror_start settle time (ns) | 916 | 936 | 940 |
+| Leg current spread, 1 sigma, code 16, 5 uA of bias | 0.31% | | |
 
-The negative current at ff_hot is the precharge device's leakage into rbl, not leg current. The specification row accepts 13.3 to 14.7 uA (28 units of 0.5 uA within 5%). That is wide enough for the mirror's own ratio error (the reference sits at 0.9 to 1 V of drain voltage against 1.5 V on the legs) and a little over one code step at code 16 (3.6%).
+The specification row accepts 15.96 to 17.64 uA (28 units of 0.6 uA within 5%). That is wide enough for the mirror's own ratio error (the reference sits at 0.9 to 1 V of drain voltage against 1.5 V on the legs) and a little over one code step at code 16. The settle time holds the 960 ns of the 24-cycle wait at ss_cold and ff_hot, the row's corners, but reaches 1011 ns at fs_hot, which the row does not cover.
 
 The cell is 27.52 by 63.09 um (1736.2 um2), unchanged by the code-step compensation. Extraction puts 167.2 fF of wiring on all nets together. The wiring on the two nets that set the ring's timing is listed below.
 
