@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl layout readout test check clean
+.PHONY: all rtl layout readout crossings test check clean
 
 all: rtl layout
 
@@ -25,6 +25,16 @@ build/layout/%.gds: layout/%.tcl
 # the whole monitor with its logic calibrating at the typical corner
 readout: rtl
 	signoff sim signoff/readringmonitor.toml readout --corner tt
+
+# CROSSINGS
+# run by hand, never from check; SCHEMATIC=1 puts every cell at its schematic
+CROSSINGS := ss_hot,ss_cold_hi,ff_hot_lo,ff_cold_hi,ff_rc_high,ss_rc_low,sw_cross,ls_cross
+CROSSING_BENCHES := sense_dc blsw_ron lvlshift mirror_start cell wldrv leakage trim
+
+crossings: rtl layout
+	@for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 3 $(if $(SCHEMATIC),--schematic); \
+	done
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
