@@ -119,6 +119,8 @@ def test_every_call_is_listed():
         listed[deck] = listed.get(deck, 0) + 1
     calls = {}
     for path in sorted((ROOT / "benches").iterdir()):
+        if path.suffix not in (".sp", ".inc"):
+            continue
         count = sum(line.strip() == CALL for line in path.read_text().splitlines())
         if count:
             calls[f"benches/{path.name}"] = count
