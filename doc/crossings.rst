@@ -306,3 +306,88 @@ The sensitivity row holds at every crossing on both netlists, lowest at
 ff_rc_high (0.251 on the schematic). The switch and level shifter met their
 rows at both supply crossings. The highest Ron is at sw_cross (2.46 kOhm at
 VDD - 0.2 V, and 2.89 kOhm at the worst point of the bench's sweep).
+
+Rerun on the final design
+-------------------------
+
+After the tables above, the precharge timer moved to six leg units above their
+switch, the host bias rose to 6 uA, the rbl MIM went to 4 by 4 um and the
+drive's layout gained its code-step MIMs. We ran ``trim``, ``mirror_start``
+and ``wldrv`` again at the eight crossings on that design (commit a0f5d28,
+drawn switches, level shifter, sense and drive as extracted), with the same
+command. The other benches were not rerun, because those changes do not touch
+their blocks.
+
+.. list-table:: Trim and start-up on the final design
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - Code step (%)
+     - f_on (MHz)
+     - Sensitivity
+     - Mirror settle (ns)
+     - Wordline rise (ps)
+   * - ss_hot
+     - 15
+     - 1.69
+     - 141
+     - 0.290
+     - 1066 (missed)
+     - 319 (missed)
+   * - ss_cold_hi
+     - 17
+     - 1.91
+     - 179
+     - 0.442
+     - 934
+     - 239 (missed)
+   * - ff_hot_lo
+     - 4
+     - 2.94
+     - 182
+     - 0.438
+     - 941
+     - 226 (missed)
+   * - ff_cold_hi
+     - 9
+     - 3.19
+     - 214
+     - 0.528
+     - 826
+     - 179 (missed)
+   * - ff_rc_high
+     - 7
+     - 3.26
+     - 205
+     - 0.509
+     - 955
+     - 177 (missed)
+   * - ss_rc_low
+     - 20
+     - 1.45
+     - 135
+     - 0.264
+     - 922
+     - 355 (missed)
+   * - sw_cross
+     - 17
+     - 1.78
+     - 178
+     - 0.436
+     - 934
+     - 239 (missed)
+   * - ls_cross
+     - 23
+     - 1.33
+     - 134
+     - 0.253
+     - 936
+     - 355 (missed)
+
+The code-step misses and the runs out of codes seen with the uncompensated drive
+are gone: the codes span 4 (ff_hot_lo) to 23 (ls_cross), at least 3 codes
+inside the array, and the largest step is 3.26%. Sensitivity is 0.25 or more
+at every crossing. The mirror still misses its 960 ns at ss_hot (1066 ns),
+and the wordline rise misses at every crossing as at the locked corners; both
+are on the pending list.

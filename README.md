@@ -24,15 +24,15 @@ with both frequencies taken at the same leg code. The logic calibrates the leg c
 
 | Block | File | Function |
 |---|---|---|
-| rrm_cell6t | `spice/rrm_cell6t.spice` | 6T cell under logic rules on VCELL, 11 uA read current at tt |
+| rrm_cell6t | `spice/rrm_cell6t.spice` | 6T cell under logic rules on VCELL, cell ratio 2, 146 uA read current at tt |
 | rrm_column | `spice/rrm_column.spice` | 16 cells with the bitline wire estimate |
-| rrm_wldrv | `spice/rrm_wldrv.spice` | wl[i] = sel[i] and (wlg or whost) |
-| rrm_lvlshift | `spice/rrm_lvlshift.spice` | cross-coupled thick-oxide level shifter to vddh, vmax selector and en_hb driver |
-| rrm_blsw | `spice/rrm_blsw.spice` | thick-oxide transmission gates between the host bitlines and rbl, rblb |
-| rrm_sense | `spice/rrm_sense.spice` | PMOS-skewed (lvt) sensing inverter and the wordline gate |
-| rrm_restore | `spice/rrm_restore.spice` | restoring inverters, precharge pulse and loop enable |
-| rrm_drive | `spice/rrm_drive.spice` | precharge, base leg of 12 units, 5-bit leg array, mirror from ibias, rblb keeper |
-| rrm_div | `spice/rrm_div.spice` | divide by 2, reset by ro_en |
+| rrm_wldrv | `spice/rrm_wldrv.spice` | wl[i] = sel[i] and (wlg or whost), the enable passed to the selected row through its pass gate |
+| rrm_lvlshift | `spice/rrm_lvlshift.spice`, `layout/rrm_lvlshift.tcl` | cross-coupled thick-oxide level shifter to vddh, vmax selector and en_hb driver (drawn) |
+| rrm_blsw | `spice/rrm_blsw.spice`, `layout/rrm_blsw.tcl` | thick-oxide transmission gates between the host bitlines and rbl, rblb (drawn) |
+| rrm_sense | `spice/rrm_sense.spice`, `layout/rrm_sense.tcl` | PMOS-skewed (lvt) sensing inverter and the wordline gate, held off through the precharge (drawn) |
+| rrm_restore | `spice/rrm_restore.spice` | restoring inverters, precharge pulse timed from the leg bias, and loop enable |
+| rrm_drive | `spice/rrm_drive.spice`, `layout/rrm_drive.tcl` | precharge, MIM on rbl, base leg of 12 units, 5-bit leg array in a common-centroid row, mirror from ibias, code-step compensation, rblb keeper (drawn) |
+| rrm_div | `spice/rrm_div.spice` | single-phase divide by 2, reset by ro_en |
 | rrm_top | `spice/rrm_top.spice` | the analog top |
 | rrm_ctrl | `rtl/rrm_ctrl.sv` | calibration search and window counting |
 
