@@ -51,7 +51,7 @@ With the operating point at tt (T_off 10.3 ns, T_on 6.1 ns, I_leg 13.5 uA, Q 67 
 
 1. First ring on the new cell: sensing pair 4/0.35 and 0.42/1 (trip spread 1.1% of the droop), precharge stretched by long-channel stages, code 10, the bench at the default reltol with 10-period windows. R squared 0.72, with a sensitivity spread of 0.0055 (`signoff sim signoff/readringmonitor.toml mismatch --corner tt` on the design of the commit that re-centred the ring).
 2. The bench at reltol 1e-4 over 20 deasserted and 40 asserted periods at code 15, the sensing pair at 16/0.5 and 1.2/2 (0.46%), and the precharge end timed from the leg bias through a 2/8 device below its switch. R squared 0.33, sensitivity spread 0.0070, f_off spread 1.53% (same command, on the design of the commit that timed the precharge from the leg bias). The equation had predicted 0.31: the 2/8 device sat near threshold under its switch, and its triode channel took a2's charge at once, so the pulse spread was 100 ps.
-3. Six leg units above their switch as the timer (22 ps of pulse spread), 6 uA of bias. The figure is in the pending list and in the README, from the whole run.
+3. Six leg units above their switch as the timer (22 ps of pulse spread), 6 uA of bias, the rbl MIM at 4 um, the code-step compensation, on the extracted core. R squared 0.05, with the sensitivity spread down to 0.0030 (the clean-clone CI run of this stop, mismatch at tt, code 15). The monitor's own spread fell as the equation said it would, but the cell's share fell with it. We think the slow wordline is the cause: it takes 0.23 ns (10 to 90%) to rise, about half of the 0.4 ns asserted discharge, so the cell conducts mostly on the wordline's ramp and its saturated read current hardly sets the discharge. The fixed code, 15, also sits five codes above the tt calibrated code of 10 at this design.
 
 ## Best figure
 
