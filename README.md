@@ -57,22 +57,30 @@ with both frequencies taken at the same leg code. The logic calibrates the leg c
 
 ## Results
 
-All figures below come from one whole `signoff run` of the schematic in CI's form (a clean clone of commit 931aafa), with the blocks as transistors and the logic in ngspice through d_cosim where a bench names it. No block is drawn yet, so none of them is an extracted figure. The corners are tt, ss_cold (ss, 1.62 V, 0 C), ff_hot (ff, 1.98 V, 85 C), sf_cold and fs_hot.
+All figures below come from one whole `signoff run` in CI's form (a clean clone of commit 3cc8dbb, `bash .ci/run` with an empty HOME, 34 minutes on 8 cores). The drawn switches, level shifter, sense and drive are simulated as extracted from their layouts (capacitance only). The cell, wordline driver, restore block and divider stay schematic, and signoff labels a row "on the schematic" while any of its blocks is. The logic runs in ngspice through d_cosim where a bench names it. The corners are tt, ss_cold (ss, 1.62 V, 0 C), ff_hot (ff, 1.98 V, 85 C), sf_cold and fs_hot.
 
 | Figure | Specification | Result | Bench |
 |---|---|---|---|
-| Read sensitivity after calibration, VCELL 1.8 V | at least 0.15 at every corner (extracted core) | 0.37 (ss_cold) to 0.60 (ff_hot), schematic | trim |
-| Read sensitivity over 10 mismatch samples, tt | at least 0.15 | 0.50 to 0.51, schematic | trim |
-| R squared of sensitivity against read current, tt | at least 0.85 | 0.25, unmet | mismatch |
-| Short-window calibration against the model's choice | within 1 code at every corner | 0 at every corner | calibrate |
+| Read sensitivity after calibration, VCELL 1.8 V | at least 0.15 at every corner (extracted core) | 0.25 (ss_cold) to 0.51 (ff_hot), drawn core extracted | trim |
+| Read sensitivity over 10 mismatch samples, tt | at least 0.15 | 0.447 to 0.462 | trim |
+| R squared of sensitivity against read current, tt | at least 0.85 | 0.05, unmet (pending) | mismatch |
+| Short-window calibration against the model's choice | within 1 code at every corner | 0 at four corners, 2 at sf_cold, unmet (pending) | calibrate |
+| The same with the MSB cleared (target 96), tt | within 1 code | 0 | calibrate |
 | Pattern written and read back with the logic | no error | 0 errors at every corner | calibrate |
-| Calibrated deasserted count, window 2, tt | within 5% of target | 64 of 64 (0%), code 15 | readout |
+| Calibrated deasserted count, window 2, tt | within 5% of target | 0% | readout |
 | Enable to calibration done, window 2, tt | at most 12 us | 9.72 us | readout |
-| Switch-off bitline leakage, ff_hot | at most 1 nA | 0.045 nA, schematic | leakage |
-| Active power, tt | at most 150 uW | 124 uW | power |
-| Power-down current, tt | at most 50 nA | 23 nA | power |
+| Switch-off bitline leakage, ff_hot | at most 1 nA | 0.10 nA, switch extracted | leakage |
+| Active power, tt | at most 150 uW | 145.6 uW at code 10 | power |
+| Power-down current, tt | at most 50 nA | 13.2 nA | power |
 
-The trim search calibrates to codes 7 (fs_hot) to 21 (sf_cold) of 0 to 31, with f_on from 159 MHz (ss_cold) to 248 MHz (ff_hot). The model rows, the logic's own bench, reset test and flow, and the drawn core are not built yet and stand on the pending list with the unmet R squared row and the switch's load on rbl (80 to 89 fF against a 60 fF block budget).
+The trim search calibrates to codes 5 (fs_hot) to 23 (ss_cold) of 0 to 31, with f_on from 133 MHz (ss_cold) to 206 MHz (ff_hot). The cell reads 144 uA at tt and 93 uA at ss_cold, and at ss_cold its DC read flips below VCELL 1.0 V. Of the project's block rows, the wordline rise misses (177 to 355 ps against 150 ps) and is pending with the two unmet specification rows. The drawn cells sign off in their own configurations (SIGNOFF PASS each, DRC and LVS clean), and the planted faults (a standard-threshold sensing PMOS, one leg unit on the wrong bus) are both caught. The model rows, the logic's own bench, reset test and flow, and the datasheet are not built yet.
+
+| Drawn cell | Layout |
+|---|---|
+| rrm_blsw | `doc/layout/rrm_blsw.png` |
+| rrm_lvlshift | `doc/layout/rrm_lvlshift.png` |
+| rrm_sense | `doc/layout/rrm_sense.png` |
+| rrm_drive | `doc/layout/rrm_drive.png` |
 
 ## Sign-off
 
@@ -80,7 +88,9 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Set-up
 
+    make layout      # the drawn cells' GDS from their Magic scripts
     make readout     # the whole monitor with its logic calibrating at tt: code, both counts, sensitivity
     make check       # the tests, then signoff run on each configuration, then the pending list
+    make crossings   # block benches and trim at the crossings of the ranges, by hand, outside CI
 
 `.ci/run` installs the Python packages of `requirements.txt` and calls `make check`.
