@@ -17,7 +17,7 @@ build/rrm_ctrl.vvp: rtl/rrm_ctrl.sv
 # one Magic script a cell, from the kit's device generators
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/common/draw.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log
 
