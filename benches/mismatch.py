@@ -13,7 +13,7 @@ from readring.ngspice import run  # noqa: E402
 
 ROOT = Path.cwd()
 SEEDS = range(101, 121)
-CODE = 15
+CODE = 14                   # the tt code of the trim bench
 WORKERS = 4
 
 BODY = """

@@ -1,10 +1,14 @@
 Read ring power, asserted at the calibrated code and powered down
+* Run by benches/power.py, which feeds each block of rrm_top through its own supply probe
+* and writes the split measures under the SPLIT marks.
 .include $ROOT/spice/rrm_column.spice
 .include $ROOT/spice/rrm_top.spice
 
 .include $ROOT/benches/monitor_fixture.inc
 
-.option method=gear
+* the free-running ring needs the tighter tolerance: at the default the latched
+* restore's ring ran up to 7% fast in this schedule (note "Integration tolerance of the free-running ring")
+.option method=gear reltol=1e-4
 
 .control
 let t_end = 4.6u
@@ -16,6 +20,8 @@ let tend = t0 + 8*tw
 let psup = -(v(vdd)*i(vdd) + v(vddh)*i(vddh) + v(vcell)*i(vcell))
 meas tran p_active avg psup from=$&tstart to=$&tend
 
+* ACTIVE SPLIT
+
 * POWER-DOWN
 * ro_en, wl_en and the host bias off, then 800 ns to settle
 alter vro dc=0
@@ -24,6 +30,8 @@ alter vbusy dc=0
 resume
 let isup = -(i(vdd) + i(vddh) + i(vcell))
 meas tran i_down avg isup from=4.4u to=4.6u
+
+* POWER-DOWN SPLIT
 
 * RESULTS
 let active_uw = p_active*1e6

@@ -4,7 +4,9 @@ Read ring trim search at one corner
 
 .include $ROOT/benches/monitor_fixture.inc
 
-.option method=gear
+* the free-running ring needs the tighter tolerance: at the default the latched
+* restore's ring ran up to 7% fast in this schedule (note "Integration tolerance of the free-running ring")
+.option method=gear reltol=1e-4
 
 .control
 let t_end = 3.6u

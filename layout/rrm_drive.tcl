@@ -10,8 +10,8 @@ set keep_w      0.42
 set keep_l      1.0
 set logic_w     0.42
 set logic_l     0.15
-set cap_w       4.0
-set cap_l       4.0
+set cap_w       2.5
+set cap_l       2.5
 set step_cap_w  {1.35 1.98 2.88 4.14 5.94}  ;# code bits 0 to 4
 set step_cap_l  {1.35 1.98 2.88 4.14 5.94}
 

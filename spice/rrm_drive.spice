@@ -28,7 +28,7 @@ XMREF9 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 
 
 * DISCHARGE CHARGE
 * small MIM tops up rbl, so the tt code sits near mid-array at 100 MHz
-XCQ rbl vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCQ rbl vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * BASE LEG
 * 12 unit fingers, hard-wired to rbl; one 6 um finger would sit in another width bin and carry 27% more

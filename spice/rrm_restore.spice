@@ -5,33 +5,43 @@
 XM1P a sns vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XM1N a sns vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* PULSE STRETCH
-* The trip reaches pd_n through fast edges. The end of the precharge waits for a2 to
-* discharge through six leg units on the mirror's gate line, 3.6 uA that follows the bias
-* rather than the corner. With the units above their switch, closing it discharges only
-* the small node n5, and a2 then falls at the units' saturated current. Below the switch,
-* their triode channel took a2's charge at once, and the pulse spread was 6%, not 0.9%.
-XM5P a2 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XM5S a2 ibias n5 vss sky130_fd_pr__nfet_01v8 w=3 l=16 nf=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM5N n5 a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* PRECHARGE LATCH
+* p = !(a & ro_en & q): the trip sets the precharge at once, and ro_en low holds it
+* q = !(r & p), r = !(a3 & a): it ends when the timer has run out and sns has fallen,
+* so the pulse starts at the trip and no longer waits for rbl to recover from its dip
+XMSP1 p a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSP2 p ro_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSP3 p q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSN1 p a ns1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
+XMSN2 ns1 ro_en ns2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
+XMSN3 ns2 q vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
+XMQP1 q r vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMQP2 q p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMQN1 q r nq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMQN2 nq p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMRP1 r a3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMRP2 r a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMRN1 r a3 nr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMRN2 nr a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* PRECHARGE TIMER
+* a2 is held at vdd through the discharge and runs down from there at the set of the latch,
+* through six leg units on the mirror's gate line: 3.6 uA that follows the bias, not the corner.
+* The units conduct all the time and stay saturated from vdd down to the trip of a3, so their
+* channel charge never moves and neither a2 nor the gate line is kicked.
+XM5P a2 p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM5S a2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=16 nf=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * 0.6 um gates on the slow node hold the threshold spread down
 XM6P a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XM6N a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* LOOP ENABLE
-* b = !(a3 & ro_en), so pd_n stays low and rbl precharged while idle
-XM2P1 b a3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XM2P2 b ro_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XM2N1 b a3 n2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XM2N2 n2 ro_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-
 * PRECHARGE DRIVER
-* drives the 3 um precharge gate
-XM3P pd_n b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XM3N pd_n b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
+* drives the 2 um precharge gate
+XM3P pd_n p vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XM3N pd_n p vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
 
 * CLOCK OUTPUT
 * own buffer, so the divider does not load the loop
-XM4P clk_ro b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM4N clk_ro b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM4P clk_ro p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM4N clk_ro p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends rrm_restore
