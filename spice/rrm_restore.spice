@@ -26,7 +26,7 @@ XMRN2 nr a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 
 * PRECHARGE TIMER
 * a2 is held at vdd through the discharge and runs down from there at the set of the latch,
-* through six leg units on the mirror's gate line: 3.6 uA that follows the bias, not the corner.
+* through three leg units on the mirror's gate line: 1.8 uA that follows the bias, not the corner.
 * The units conduct all the time and stay saturated from vdd down to the trip of a3, so their
 * channel charge never moves and neither a2 nor the gate line is kicked.
 XM5P a2 p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
