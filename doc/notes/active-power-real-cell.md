@@ -32,3 +32,7 @@ The power bench then gives 145.6 uW at tt at the calibrated code 10, with f_on 1
 The margin is 4 uW. The asserted ring at 178 MHz, with T_loop near 5 ns rather than the plan's 2.5 to 3 ns, is what buys it. It also lowers the sensitivity and weighs the T_loop spread more in R squared.
 
 The power bench prints the total only. The split by block above comes from the ring deck, which is not part of the project's benches.
+
+## Split in the power bench
+
+The power bench (benches/power.py) now feeds each block of rrm_top through its own 0 V probe on each supply pin, in a copy of rrm_top written to the run folder, and prints each block's active power and power-down current beside the total. The host bias source is what the blocks do not draw. The latched restore's figures are in the note "Loop time that followed the discharge".

@@ -18,3 +18,7 @@ Two effects added up. The released host bitline drivers of run A add junction an
 ## Fix
 
 Run B now carries the released host drivers and the written row 3, and it runs at reltol 1e-4, which more than doubles its CPU time. After the change, the replay counted the same as run A in all five windows at tt and chose the same code. A bench that compares a ring measured in a quiet fixture with one measured beside the logic should use the tighter tolerance in the quiet one.
+
+## The trim and power decks
+
+With the latched restore, a copy of the power deck at the default reltol chose code 14 where the same deck at reltol 1e-4 read 96.5 MHz at code 16, and a 20 ps step limit agreed with 1e-4. The trim and power decks now run at reltol 1e-4, which costs them about 1.5 times the CPU. Open: after that change, `signoff sim ... trim` and `... power` at tt both chose code 14 at 100.3 MHz, while a mismatch-style deck with the same netlist and header (no mismatch, code set once at 20 ns) read 93.4 MHz at code 14 at both tolerances. We have not found what parts the two schedules. The mismatch bench runs at code 14, the trim bench's tt code.
