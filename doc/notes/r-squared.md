@@ -56,3 +56,9 @@ With the operating point at tt (T_off 10.3 ns, T_on 6.1 ns, I_leg 13.5 uA, Q 67 
 ## Best figure
 
 Listed as unmet in the pending list with the figure of the last whole run. To clear 0.85 at 150 uW the monitor's own terms must fall to about a third of the cell's: a T_loop spread under 10 ps with the discharge a larger part of T_on, which costs power that the limit does not leave.
+
+## Fourth attempt: the latched precharge
+
+The diagnosis of the third attempt's 0.05 is in the note "Loop time that followed the discharge": the loop time grew with the dip of rbl, so with the cell's current, and cancelled part of its signal. The latched restore holds the precharge at a fixed time from the trip.
+
+4. Latched precharge. On a scratch deck (the previous stop's CI netlist with the new restore, six timer units, the 4 um MIM, code 10) the 20 seeds gave R squared 0.907. That point drew about 185 uW at tt, so the timer went to three units and the MIM to 2.5 um (143 uW at code 14). The whole clean-clone run of that commit gave R squared 0.657 at code 14. Shorter discharges, from the smaller MIM, carry less of the cell's signal, while the deasserted loop still spreads by about 45 ps (the slow rise of sns on the deasserted ramp, through the restore's first inverter). Both are where the next attempt would work: a sharper sense edge on the slow ramp, and the charge of the MIM bought back from the wordline enable's power.
