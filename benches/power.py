@@ -14,7 +14,8 @@ from readring.ngspice import run  # noqa: E402
 ROOT = Path.cwd()
 SUPPLIES = ("vdd", "vddh", "vcell")
 TOP_INCLUDE = ".include $ROOT/spice/rrm_top.spice"
-SPLIT_MARK = "* BLOCK SPLIT\n"
+ACTIVE_MARK = "* ACTIVE SPLIT\n"
+DOWN_MARK = "* POWER-DOWN SPLIT\n"
 
 
 def probed_top(text):
@@ -69,13 +70,13 @@ def main():
     top, probes = probed_top((ROOT / "spice/rrm_top.spice").read_text())
     (folder / "rrm_top_probed.spice").write_text(top)
     deck = (ROOT / "benches/power.sp").read_text()
-    if deck.count(TOP_INCLUDE) != 1 or deck.count("* ACTIVE SPLIT\n") != 1 or deck.count("* POWER-DOWN SPLIT\n") != 1:
+    if deck.count(TOP_INCLUDE) != 1 or deck.count(ACTIVE_MARK) != 1 or deck.count(DOWN_MARK) != 1:
         raise SystemExit("benches/power.sp lacks its top include or its split marks")
     active, down, names = split_lines(probes)
     title, rest = deck.split("\n", 1)
     rest = rest.replace(TOP_INCLUDE, f".include {folder / 'rrm_top_probed.spice'}")
-    rest = rest.replace("* ACTIVE SPLIT\n", "* ACTIVE SPLIT\n" + "\n".join(active) + "\n")
-    rest = rest.replace("* POWER-DOWN SPLIT\n", "* POWER-DOWN SPLIT\n" + "\n".join(down) + "\n")
+    rest = rest.replace(ACTIVE_MARK, ACTIVE_MARK + "\n".join(active) + "\n")
+    rest = rest.replace(DOWN_MARK, DOWN_MARK + "\n".join(down) + "\n")
     rest = rest.replace("$ROOT", str(ROOT))
     text = "\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
                       ".option num_threads=1", rest])

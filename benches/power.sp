@@ -6,8 +6,8 @@ Read ring power, asserted at the calibrated code and powered down
 
 .include $ROOT/benches/monitor_fixture.inc
 
-* the free-running ring needs the tighter tolerance: at the default the latched
-* restore's ring ran up to 7% fast in this schedule (note "Integration tolerance of the free-running ring")
+* the free-running ring needs the tighter tolerance: a copy of the power deck at the default
+* chose a code about 7% fast with the latched restore (note "Integration tolerance of the free-running ring")
 .option method=gear reltol=1e-4
 
 .control
