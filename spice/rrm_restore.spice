@@ -1,7 +1,7 @@
 .subckt rrm_restore sns ro_en ibias pd_n clk_ro vdd vss
 
 * FIRST INVERTER
-* sns rises slowly from a weak NMOS, so this stage squares it up
+* sns falls slowly through the sensing stage's long NMOS, so this stage squares it up
 XM1P a sns vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XM1N a sns vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

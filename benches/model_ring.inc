@@ -1,0 +1,86 @@
+* MODEL TABLES OF THE RING
+* the trim search first (the transistors' own calibrated code and sensitivity), then
+* deasserted windows at codes that switch each leg alone and asserted windows around the tt code
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+let t_end = 6.6u
+stop when time = 3.9u
+stop when time = 4.2u
+stop when time = 4.5u
+stop when time = 4.8u
+stop when time = 5.1u
+stop when time = 5.4u
+stop when time = 5.7u
+stop when time = 6.0u
+stop when time = 6.3u
+.include $ROOT/benches/trim_search.inc
+echo "trim_code = $&code"
+echo "trim_f_off = $&f_off"
+echo "trim_f_on = $&f_on"
+let trial_index = 0
+dowhile trial_index lt 32
+  if seen[trial_index] = 1
+    let trial_f = freq[trial_index]
+    echo "table off $&trial_index $&trial_f"
+  end
+  let trial_index = trial_index + 1
+end
+
+* REFERENCE UNIT
+* the host source less its 50 MOhm, over the ten reference units
+meas tran v_ibias avg v(ibias) from=3.4u to=3.6u
+let i_unit = (6u - v_ibias/50meg)/10
+echo "i_unit = $&i_unit"
+
+* TABLE WINDOWS
+* 100 ns to settle after the code step, then five periods
+let table_codes = vector(10)
+let table_codes[0] = 0
+let table_codes[1] = 1
+let table_codes[2] = 2
+let table_codes[3] = 4
+let table_codes[4] = 8
+let table_codes[5] = 16
+let table_codes[6] = 31
+let table_codes[7] = 10
+let table_codes[8] = 14
+let table_codes[9] = 18
+let n = 0
+dowhile n lt 10
+  let trial = table_codes[n]
+  let wl = 0
+  if n gt 6
+    let wl = vhi
+  end
+  alter vwl dc=$&wl
+  let b0 = (trial % 2)*vhi
+  let b1 = (floor(trial/2) % 2)*vhi
+  let b2 = (floor(trial/4) % 2)*vhi
+  let b3 = (floor(trial/8) % 2)*vhi
+  let b4 = (floor(trial/16) % 2)*vhi
+  alter vc0 dc=$&b0
+  alter vc1 dc=$&b1
+  alter vc2 dc=$&b2
+  alter vc3 dc=$&b3
+  alter vc4 dc=$&b4
+  resume
+  let tstart = 3.6u + n*tw + 100n
+  let ta = 0
+  let tb = 0
+  meas tran ta when v(xtop.clk_ro)=$&vth rise=1 td=$&tstart
+  meas tran tb when v(xtop.clk_ro)=$&vth rise=6 td=$&tstart
+  let f = 0
+  if tb gt ta
+    let f = 5/(tb - ta)
+  end
+  if n gt 6
+    echo "table on $&trial $&f"
+  else
+    echo "table off $&trial $&f"
+  end
+  let n = n + 1
+end
+.endc
+.end
