@@ -1,9 +1,11 @@
 """Replay of the logic's calibration on the ring model: count quantization, window timing, search."""
+import itertools
 import math
 from dataclasses import dataclass
 
 from readring.checks import InputError, finite_number, whole_number
-from readring.search import CLOCK_PERIOD, search_counts, window_count, window_cycles
+from readring.search import (AT_TOP, AT_ZERO, CLOCK_PERIOD, CODES, FULL_COUNT, SILENT, VALID, SearchResult,
+                             search_counts, window_count, window_cycles)
 
 # LOGIC TIMING IN CLOCK CYCLES
 # start is sampled through two flops and acted on at the third edge; a start just after an edge
@@ -76,3 +78,44 @@ def replay(ring, target, window, phase=0.0, scale=1.0, clock_period=CLOCK_PERIOD
     windows = len(opened)
     return Replay(result.code, result.count_off, count_on, result.status, windows,
                   calibration_cycles(windows, window), count_error_pct(result.count_off, window, target))
+
+
+def stored_code_run(code, count_off, count_on, target, window):
+    """The logic's result with recal low, from its two windows at the stored code."""
+    code = whole_number(code, "code", 0, CODES - 1)
+    count_off = min(whole_number(count_off, "count_off", 0, 1 << 40), FULL_COUNT)
+    count_on = min(whole_number(count_on, "count_on", 0, 1 << 40), FULL_COUNT)
+    target = whole_number(target, "target", 0, 1023)
+    offset = (count_off << (3 - whole_number(window, "window", 0, 3))) - target
+    if count_off == 0 or count_on == 0:
+        status = SILENT
+    elif code == CODES - 1 and offset < 0:
+        status = AT_TOP
+    elif code == 0 and offset > 0:
+        status = AT_ZERO
+    else:
+        status = VALID
+    return SearchResult(code, count_off, status, ((code, count_off),))
+
+
+def calibration_outcomes(bounds, target, window, stored_code=None):
+    """Every (code, status) that a run can end on when each window counts either the fewest or
+    the most edges of bounds(code, asserted); with stored_code the run has recal low."""
+    outcomes = set()
+    # seven windows at most: five trials, code 0 and the asserted window
+    for choice in itertools.product((0, 1), repeat=7):
+        taken = []
+
+        def count(code, asserted=False):
+            taken.append(code)
+            return bounds(code, asserted)[choice[len(taken) - 1]]
+
+        if stored_code is None:
+            result = search_counts(count, target, window)
+            count_on = count(result.code, asserted=True)
+            result = search_counts(dict(result.trials), target, window, count_on=count_on)
+        else:
+            count_off = count(stored_code)
+            result = stored_code_run(stored_code, count_off, count(stored_code, asserted=True), target, window)
+        outcomes.add((result.code, result.status))
+    return frozenset(outcomes)
