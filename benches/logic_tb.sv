@@ -1,0 +1,167 @@
+`timescale 1ps/1fs
+
+module logic_tb;
+
+    localparam realtime CLOCK_PS = 40000.0;
+    localparam int      RUN_LIMIT = 1000;   // cycles, above the 7-window run at window 3
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        start = 1'b0;
+    logic        recal = 1'b0;
+    logic [3:0]  row = 4'd0;
+    logic [1:0]  window = 2'd0;
+    logic [9:0]  target = 10'd0;
+    logic        div_clk = 1'b0;
+    logic        busy, done, ro_en, wl_en;
+    logic [4:0]  code;
+    logic [11:0] count_off, count_on;
+    logic [1:0]  status;
+    logic [15:0] sel;
+
+    rrm_ctrl dut (.*);
+
+    always #(CLOCK_PS / 2) clk = ~clk;
+
+    // CASE TABLE
+    // half_fs holds the divider's half-period in fs, indexed by {wl_en, code}
+    int  half_fs [0:63];
+    bit  held = 1'b0;
+    real phase_fs = 0.0;
+    int  case_index = -1;
+
+    // BEHAVIOURAL RING AND DIVIDER
+    initial forever begin
+        div_clk = 1'b0;
+        wait (ro_en);
+        if (held) begin
+            wait (!ro_en);
+        end else begin
+            #(phase_fs * 1.0e-3);
+            while (ro_en)
+                #(half_fs[{wl_en, code}] * 1.0e-3) div_clk = ~div_clk;
+        end
+    end
+
+    // WINDOWS AS THE LOGIC READS THEM
+    realtime gate_open;
+    realtime gate_close;
+    int      gate_code;
+    bit      gate_wl;
+
+    always @(posedge dut.gate) begin
+        gate_open = $realtime;
+        gate_code = code;
+        gate_wl   = wl_en;
+    end
+
+    always @(negedge dut.gate) gate_close = $realtime;
+
+    always @(posedge clk)
+        if (case_index >= 0 && dut.state == dut.READ && dut.timer == 6'd0)
+            $display("window case=%0d code=%0d wl=%0d cycles=%0d count=%0d", case_index, gate_code,
+                     gate_wl, $rtoi((gate_close - gate_open) / CLOCK_PS + 0.5), dut.window_count);
+
+    // HANDSHAKE EVENTS
+    int      busy_rises, busy_falls, done_rises, done_falls, ro_en_rises, ro_en_falls;
+    realtime busy_rise_at, busy_fall_at, done_rise_at, done_fall_at, ro_en_rise_at, ro_en_fall_at;
+
+    always @(posedge busy)  begin busy_rises++;  busy_rise_at  = $realtime; end
+    always @(negedge busy)  begin busy_falls++;  busy_fall_at  = $realtime; end
+    always @(posedge done)  begin done_rises++;  done_rise_at  = $realtime; end
+    always @(negedge done)  begin done_falls++;  done_fall_at  = $realtime; end
+    always @(posedge ro_en) begin ro_en_rises++; ro_en_rise_at = $realtime; end
+    always @(negedge ro_en) begin ro_en_falls++; ro_en_fall_at = $realtime; end
+
+    function automatic longint at_ps(input realtime value);
+        at_ps = $rtoi(value + 0.5);
+    endfunction
+
+    // ONE RUN
+    task automatic run_case(input int file);
+        int fields, run_recal, run_window, run_target, run_row, run_held, start_ps;
+        int restart_early, restart_late, phase, cycles;
+        bit done_before;
+        realtime start_at;
+        logic [15:0] sel_busy;
+
+        fields = $fscanf(file, "%d %d %d %d %d %d %d %d %d", run_recal, run_window, run_target, run_row,
+                         run_held, start_ps, restart_early, restart_late, phase);
+        for (int index = 0; index < 64; index++)
+            fields += $fscanf(file, "%d", half_fs[index]);
+        if (fields != 73) begin
+            $display("error case=%0d table", case_index + 1);
+            $finish;
+        end
+
+        @(negedge clk);
+        case_index++;
+        recal    = run_recal;
+        window   = run_window;
+        target   = run_target;
+        row      = run_row;
+        held     = run_held;
+        phase_fs = phase;
+        repeat (4) @(negedge clk);
+        done_before = done;
+        {busy_rises, busy_falls, done_rises, done_falls, ro_en_rises, ro_en_falls} = '0;
+
+        // start a fraction of a cycle after a clock edge
+        @(posedge clk);
+        #(start_ps);
+        start = 1'b1;
+        start_at = $realtime;
+
+        cycles = 0;
+        while (done_rises == 0 && cycles < RUN_LIMIT) begin
+            @(negedge clk);
+            cycles++;
+            if (cycles == 4) start = 1'b0;
+            if (cycles == 10) row = run_row ^ 4'd5;
+            if (cycles == 20) sel_busy = sel;
+            if (cycles == restart_early || cycles == restart_late) start = 1'b1;
+            if (cycles == restart_early + 4 || cycles == restart_late + 4) start = 1'b0;
+        end
+        if (done_rises == 0)
+            $display("timeout case=%0d", case_index);
+        start = 1'b0;
+
+        // a start while busy must not leave a second run behind
+        repeat (60) @(negedge clk);
+
+        $display({"run case=%0d start=%0d busy_rise=%0d busy_fall=%0d done_rise=%0d done_fall=%0d ",
+                  "ro_en_rise=%0d ro_en_fall=%0d busy_rises=%0d busy_falls=%0d done_rises=%0d done_falls=%0d ",
+                  "ro_en_rises=%0d ro_en_falls=%0d done_before=%0d code=%0d count_off=%0d count_on=%0d ",
+                  "status=%0d busy=%0d done=%0d ro_en=%0d wl_en=%0d sel_busy=%0d sel_idle=%0d"},
+                 case_index, at_ps(start_at), at_ps(busy_rise_at), at_ps(busy_fall_at), at_ps(done_rise_at),
+                 at_ps(done_fall_at), at_ps(ro_en_rise_at), at_ps(ro_en_fall_at), busy_rises, busy_falls,
+                 done_rises, done_falls, ro_en_rises, ro_en_falls, done_before, code, count_off, count_on,
+                 status, busy, done, ro_en, wl_en, sel_busy, sel);
+    endtask
+
+    initial begin
+        string path;
+        int file, cases;
+
+        if (!$value$plusargs("cases=%s", path)) begin
+            $display("error no cases");
+            $finish;
+        end
+        file = $fopen(path, "r");
+        if (file == 0 || $fscanf(file, "%d", cases) != 1) begin
+            $display("error cases file %s", path);
+            $finish;
+        end
+
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+
+        for (int index = 0; index < cases; index++)
+            run_case(file);
+
+        $fclose(file);
+        $display("end cases=%0d", case_index + 1);
+        $finish;
+    end
+
+endmodule
