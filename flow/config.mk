@@ -1,0 +1,29 @@
+export DESIGN_NAME = rrm_ctrl
+export DESIGN_NICKNAME = rrm_ctrl
+export PLATFORM = sky130hd
+
+# PROJECT_ROOT is passed in by run_flow.py
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/rrm_ctrl.sv
+export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.6
+
+# TIMING CORNERS
+LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# CLOCK TREE
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl
+# The stock scripts drop SDC_FILE before CTS, so post_cts.tcl reads the
+# constraints under a name of its own.
+export RRM_SDC_FILE = $(SDC_FILE)
+
+# REPORTS
+export POST_FINAL_REPORT_TCL = $(PROJECT_ROOT)/flow/final_report.tcl

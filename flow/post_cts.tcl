@@ -1,0 +1,10 @@
+# Timing is repaired here rather than in the stock CTS step, once the ripple
+# clock of the counter exists.
+set ::clock_tree_built 1
+source $::env(RRM_SDC_FILE)
+set_propagated_clock [all_clocks]
+estimate_parasitics -placement
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose
