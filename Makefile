@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl layout readout crossings test check clean
+.PHONY: all rtl layout readout flow crossings test check clean
 
 all: rtl layout
 
@@ -25,6 +25,11 @@ build/layout/%.gds: layout/%.tcl layout/common/draw.tcl
 # the whole monitor with its logic calibrating at the typical corner
 readout: rtl
 	signoff sim signoff/readringmonitor.toml readout --corner tt
+
+# LOGIC FLOW
+# the stock OpenROAD flow of rrm_ctrl at the slow and fast corners, into build/flow
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # CROSSINGS
 # run by hand, never from check; SCHEMATIC=1 puts every cell at its schematic
