@@ -44,6 +44,11 @@ def late_restart(ring, target, window):
     return calibration_cycles(replay(ring, target, window).windows, window) - 8
 
 
+def last_restart(ring, target, window):
+    """A start half a cycle before done, still inside the synchroniser when busy falls."""
+    return calibration_cycles(replay(ring, target, window).windows, window) - 1
+
+
 FAST = scaled(0.75)
 SLOW = scaled(1.3)
 TOO_SLOW = scaled(2.0)      # below target even at code 31
@@ -70,6 +75,7 @@ CASES = (
     Case("after_held_w1_t128", TYPICAL, 1, 128),
     Case("restart_early_w0_t128", TYPICAL, 0, 128, restarts=(12,)),
     Case("restart_late_w2_t128", TYPICAL, 2, 128, restarts=(late_restart(TYPICAL, 128, 2),)),
+    Case("restart_last_w0_t128", TYPICAL, 0, 128, restarts=(last_restart(TYPICAL, 128, 0),)),
 )
 
 

@@ -76,14 +76,22 @@ module rrm_ctrl (
     logic        silent;
 
     // START SYNCHRONISER
+    // busy is delayed beside the pin, so an edge that arrived while busy is dropped even
+    // when the synchroniser hands it on after done.
     logic [2:0] start_sync;
+    logic [1:0] busy_seen;
     logic       start_rise;
 
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) start_sync <= 3'b000;
-        else        start_sync <= {start_sync[1:0], start};
+        if (!rst_n) begin
+            start_sync <= 3'b000;
+            busy_seen  <= 2'b00;
+        end else begin
+            start_sync <= {start_sync[1:0], start};
+            busy_seen  <= {busy_seen[0], busy};
+        end
 
-    assign start_rise = start_sync[1] & ~start_sync[2];
+    assign start_rise = start_sync[1] & ~start_sync[2] & ~busy_seen[1];
 
     // WINDOW COUNTER (DIV_CLK DOMAIN)
     // The clear is a register of the reference domain, so it also empties the
