@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import replay  # noqa: E402
+from model import replay, worst_replays  # noqa: E402
 from model.fit import fit_asserted, fit_deasserted  # noqa: E402
 from model.jitter import trip_jitter, window_share  # noqa: E402
 from model.tables import read_cell, read_ring  # noqa: E402
@@ -58,12 +58,6 @@ def simulate(name, folder):
     return figures, deck.with_suffix(".log").read_text()
 
 
-def worst_replay(ring, window, share):
-    runs = [replay(ring, TARGET, window, phase, scale) for phase in PHASES
-            for scale in (1 - share, 1.0, 1 + share)]
-    return max(runs, key=lambda r: r.count_error_pct), max(runs, key=lambda r: r.cycles)
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     with ThreadPoolExecutor(2) as pool:
@@ -89,7 +83,7 @@ def main():
     for window in range(4):
         length = window_cycles(window) * CLOCK_PERIOD
         share = JITTER_SIGMAS * window_share(period_jitter, ring.period(trim_code), length)
-        replays[window] = worst_replay(ring, window, share)
+        replays[window] = worst_replays(ring, TARGET, window, PHASES, share)
     model_code = replay(ring, TARGET, 3, 0.5).code
 
     # AGREEMENT WITH THE TRANSISTORS

@@ -80,6 +80,16 @@ def replay(ring, target, window, phase=0.0, scale=1.0, clock_period=CLOCK_PERIOD
                   calibration_cycles(windows, window), count_error_pct(result.count_off, window, target))
 
 
+def worst_replays(ring, target, window, phases, share=0.0):
+    """Replays at every phase, each at the ring's frequencies and at 1 -/+ share of them;
+    returns the run with the largest count error and the run that took longest."""
+    runs = [replay(ring, target, window, phase, scale) for phase in phases
+            for scale in (1 - share, 1.0, 1 + share)]
+    if not runs:
+        raise InputError("no phase to replay")
+    return max(runs, key=lambda run: run.count_error_pct), max(runs, key=lambda run: run.cycles)
+
+
 def stored_code_run(code, count_off, count_on, target, window):
     """The logic's result with recal low, from its two windows at the stored code."""
     code = whole_number(code, "code", 0, CODES - 1)
