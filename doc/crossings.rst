@@ -391,3 +391,89 @@ inside the array, and the largest step is 3.26%. Sensitivity is 0.25 or more
 at every crossing. The mirror still misses its 960 ns at ss_hot (1066 ns),
 and the wordline rise misses at every crossing as at the locked corners; both
 are on the pending list.
+
+Rerun with the latched precharge
+--------------------------------
+
+The restore block then became a set-reset latch with three always-on timer
+units, and the rbl MIM went to 2.5 by 2.5 um (note "Latched precharge"). We ran
+``trim`` and ``mirror_start`` again at the eight crossings on that design, with
+the same command and ``-j 2`` (a clean clone of commit fdb4a43, drawn switches,
+level shifter, sense and drive as extracted). ``wldrv`` and the other block
+benches were not rerun, because their blocks did not change; the wordline rise
+above still stands.
+
+.. list-table:: Trim and start-up with the latched precharge
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - Code step (%)
+     - f_off (MHz)
+     - f_on (MHz)
+     - Sensitivity
+     - Mirror settle (ns)
+   * - ss_hot
+     - 13
+     - 2.05
+     - 99.5
+     - 155.8
+     - 0.361
+     - 993 (missed)
+   * - ss_cold_hi
+     - 22
+     - 1.37
+     - 100.4
+     - 167.7
+     - 0.401
+     - 872
+   * - ff_hot_lo
+     - 5
+     - 3.37
+     - 98.6
+     - 186.6
+     - 0.471
+     - 876
+   * - ff_cold_hi
+     - 15
+     - 2.19
+     - 100.8
+     - 183.8
+     - 0.452
+     - 770
+   * - ff_rc_high
+     - 11
+     - 1.83
+     - 99.9
+     - 182.5
+     - 0.453
+     - 890
+   * - ss_rc_low
+     - 19
+     - 1.81
+     - 100.8
+     - 148.5
+     - 0.321
+     - 859
+   * - sw_cross
+     - 22
+     - 1.38
+     - 100.6
+     - 167.1
+     - 0.398
+     - 872
+   * - ls_cross
+     - 20
+     - 1.44
+     - 100.2
+     - 148.3
+     - 0.324
+     - 874
+
+The codes span 5 (ff_hot_lo) to 22 (ss_cold_hi, sw_cross), at least 3 codes
+inside the array, the largest code step is 3.37% and the sensitivity is 0.32
+or more at every crossing. The mirror still misses its 960 ns at ss_hot, now
+by 33 ns, and stays on the pending list with the same miss at fs_hot. The
+fastest asserted ring at a crossing, 186.6 MHz at ff_hot_lo, is 2% above the
+182.9 MHz of ff_hot from which the logic's flow takes its div_clk; the flow's
+10% margin covers it.
