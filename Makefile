@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl layout readout flow crossings test check clean
+.PHONY: all rtl layout readout flow vcell crossings test check clean
 
 all: rtl layout
 
@@ -30,6 +30,16 @@ readout: rtl
 # the stock OpenROAD flow of rrm_ctrl at the slow and fast corners, into build/flow
 flow:
 	$(PYTHON) flow/run_flow.py
+
+# CRITICAL VCELL
+# the model bench at the five corners, then the long VCELL sweep on each fitted ring
+VCELL_RUN ?= build/signoff/readringmonitor.sim.model/spec/model
+VCELL_RUN_NAME ?= model bench run of $(shell git rev-parse --short HEAD)
+
+vcell: rtl layout
+	signoff sim signoff/readringmonitor.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2
+	$(PYTHON) tools/critical_vcell.py $(VCELL_RUN) --run "$(VCELL_RUN_NAME)" > build/critical_vcell.rst
+	mv build/critical_vcell.rst doc/critical_vcell.rst
 
 # CROSSINGS
 # run by hand, never from check; SCHEMATIC=1 puts every cell at its schematic

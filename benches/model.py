@@ -73,7 +73,7 @@ def main():
     deasserted, residual = fit_deasserted(tables.off, ring_figures["i_unit"])
     ring, asserted_residual = fit_asserted(deasserted, tables.on)
 
-    # JITTER ESTIMATE FROM .NOISE
+    # JITTER, AN ESTIMATE FROM .NOISE OF THE SENSING STAGE
     trim_code = int(ring_figures["trim_code"])
     period_jitter = trip_jitter(sense_figures["sense_onoise_total"], sense_figures["sense_gain"],
                                 sense_figures["sense_droop_v"], ring, trim_code)
@@ -98,7 +98,7 @@ def main():
     print(f"t_wl0_ps = {ring.t_wl0 * 1e12:.1f}")
     print(f"fit_residual_pct = {100 * residual:.3f}")
     print(f"asserted_residual_pct = {100 * asserted_residual:.3f}")
-    print(f"jitter_ps = {period_jitter * 1e12:.4f}")
+    print(f"jitter_estimate_ps = {period_jitter * 1e12:.4f}")
     for window, (error_run, time_run) in replays.items():
         print(f"count_error_w{window}_pct = {error_run.count_error_pct:.3f}")
         print(f"calibration_w{window}_us = {time_run.time * 1e6:.3f}")

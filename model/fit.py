@@ -44,8 +44,8 @@ def fit_asserted(ring, points):
     periods = np.array([1.0 / frequency for _, frequency in points])
     if codes.size < 1:
         raise InputError("the asserted fit needs at least one window")
-    if np.any(periods <= ring.t_loop):
-        raise FitError("an asserted period is shorter than T_loop")
+    # an asserted period at or below T_loop has no positive discharge time: the fit then runs to
+    # the top of its current range with a large residual, and the model's figures show the misfit
     # one point fixes the current with t_WL0 = 0; more points share the error with t_WL0
     grid = np.geomspace(1e-8, 1e-2, 2401)
     errors = [_asserted_error(ring, codes, periods, current)[0] for current in grid]

@@ -72,6 +72,13 @@ def test_asserted_fit_recovers_cell_and_start():
     assert residual < 1e-6
 
 
+def test_asserted_fit_faster_than_the_loop_misfits_without_error():
+    deasserted = replace(RING, i_cell=0.0, t_wl0=0.0)
+    points = [(code, 1.0 / (0.8 * RING.t_loop)) for code in (10, 14, 18)]
+    fitted, residual = fit_asserted(deasserted, points)
+    assert fitted.i_cell > 1e-3 and residual > 0.2
+
+
 # CALIBRATION REPLAY
 def test_replay_of_the_typical_ring():
     run = replay(TYPICAL, 128, 2, 0.5)
