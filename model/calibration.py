@@ -4,8 +4,8 @@ import math
 from dataclasses import dataclass
 
 from readring.checks import InputError, finite_number, whole_number
-from readring.search import (AT_TOP, AT_ZERO, CLOCK_PERIOD, CODES, FULL_COUNT, SILENT, VALID, SearchResult,
-                             search_counts, window_count, window_cycles)
+from readring.search import (CLOCK_PERIOD, CODES, FULL_COUNT, SearchResult, run_status, search_counts,
+                             window_count, window_cycles)
 
 # LOGIC TIMING IN CLOCK CYCLES
 # start is sampled through two flops and acted on at the third edge; a start just after an edge
@@ -97,14 +97,7 @@ def stored_code_run(code, count_off, count_on, target, window):
     count_on = min(whole_number(count_on, "count_on", 0, 1 << 40), FULL_COUNT)
     target = whole_number(target, "target", 0, 1023)
     offset = (count_off << (3 - whole_number(window, "window", 0, 3))) - target
-    if count_off == 0 or count_on == 0:
-        status = SILENT
-    elif code == CODES - 1 and offset < 0:
-        status = AT_TOP
-    elif code == 0 and offset > 0:
-        status = AT_ZERO
-    else:
-        status = VALID
+    status = run_status(code, offset, count_off == 0 or count_on == 0)
     return SearchResult(code, count_off, status, ((code, count_off),))
 
 

@@ -88,19 +88,22 @@ def search_counts(counts, target, window, count_on=None):
         code, count_off = low_code + 1, high_count
 
     # STATUS
-    offset = _offset(count_off, window, target)
     silent = any(count == 0 for _, count in trials)
     if count_on is not None:
         silent = silent or _count(count_on, code) == 0
-    if silent:
-        status = SILENT
-    elif code == CODES - 1 and offset < 0:
-        status = AT_TOP
-    elif code == 0 and offset > 0:
-        status = AT_ZERO
-    else:
-        status = VALID
+    status = run_status(code, _offset(count_off, window, target), silent)
     return SearchResult(code, count_off, status, tuple(trials))
+
+
+def run_status(code, offset, silent):
+    """The logic's status from the kept code, its count's offset from target, and a silent window."""
+    if silent:
+        return SILENT
+    if code == CODES - 1 and offset < 0:
+        return AT_TOP
+    if code == 0 and offset > 0:
+        return AT_ZERO
+    return VALID
 
 
 def window_count(frequency, t_open, phase, length):
