@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl layout readout flow crossings test check clean
+.PHONY: all rtl layout readout flow crossings datasheet test check clean
 
 all: rtl layout
 
@@ -40,6 +40,15 @@ crossings: rtl layout
 	@for bench in $(CROSSING_BENCHES); do \
 	  signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 3 $(if $(SCHEMATIC),--schematic); \
 	done
+
+# DATASHEET
+# from the files of a whole signoff run; RUN_NAME names the run in every generated file
+RUN ?= build/signoff/readringmonitor
+RUN_NAME ?=
+
+datasheet:
+	@test -n "$(RUN_NAME)" || { echo 'RUN_NAME must name the run, e.g. RUN_NAME="clean-clone CI run of commit 0123abc"' >&2; exit 1; }
+	$(PYTHON) tools/datasheet.py $(RUN) --run "$(RUN_NAME)"
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
