@@ -1,0 +1,166 @@
+"""The datasheet generator on a small run folder written for these tests."""
+import shutil
+import struct
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import datasheet  # noqa: E402
+from datasheet import RunError  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "datasheet"
+CONFIG = CASE / "config.toml"
+
+
+@pytest.fixture
+def run(tmp_path):
+    folder = tmp_path / "readringmonitor"
+    shutil.copytree(CASE / "run", folder)
+    return folder
+
+
+def rows_of(run):
+    report = datasheet.read_report(run)
+    config = datasheet.read_config(CONFIG)
+    return {row.spec.name: row for row in datasheet.build_rows(config, datasheet.read_table(run),
+                                                                datasheet.read_values(run), report)}
+
+
+def generate(run, tmp_path):
+    readme = tmp_path / "README.md"
+    shutil.copyfile(CASE / "readme.md", readme)
+    code = datasheet.main([str(run), "--run", "test run of commit 0000000", "--config", str(CONFIG),
+                           "--doc", str(tmp_path / "doc"), "--readme", str(readme)])
+    return code, tmp_path / "doc", readme
+
+
+def png_width(path):
+    header = path.read_bytes()[:24]
+    assert header[:8] == b"\x89PNG\r\n\x1a\n"
+    return struct.unpack(">I", header[16:20])[0]
+
+
+def replace_in(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+# KNOWN ANSWERS
+def test_margins_and_worst_corners(run):
+    rows = rows_of(run)
+    assert rows["sensitivity"].margin() == pytest.approx(0.17)
+    assert rows["sensitivity"].worst().corner == "ss_cold"
+    assert rows["active_power"].margin() == pytest.approx(6.6)
+    assert rows["active_power"].relative_margin() == pytest.approx(4.4)
+    assert rows["sense_trip"].margin() == pytest.approx(0.05)
+    assert rows["sense_trip"].worst().where == "ss_cold"
+
+
+def test_sources_of_the_rows(run):
+    rows = rows_of(run)
+    assert rows["sensitivity"].source() == "schematic"
+    assert rows["sense_trip"].source() == "extracted"
+    assert rows["sensitivity_low_vcell"].source() == "model"
+    assert not rows["sensitivity_low_vcell"].measured
+
+
+# SIGNS
+def test_margin_sign_of_min_and_max_rows():
+    assert datasheet.margin(0.32, 0.15, None) == pytest.approx(0.17)
+    assert datasheet.margin(0.10, 0.15, None) == pytest.approx(-0.05)
+    assert datasheet.margin(143.4, None, 150) == pytest.approx(6.6)
+    assert datasheet.margin(354.89, None, 150) == pytest.approx(-204.89)
+
+
+def test_met_row_outside_its_limit_is_caught(run):
+    replace_in(run / "spec" / "values.csv", "active_power,tt,143.4", "active_power,tt,154.4")
+    replace_in(run / "spec" / "table.md", "| 143.4 | uW | tt | 143.4 | 143.4 |", "| 154.4 | uW | tt | 154.4 | 154.4 |")
+    with pytest.raises(RunError, match="met at a margin"):
+        rows_of(run)
+
+
+def test_worst_placed_at_the_wrong_corner_is_caught(run):
+    replace_in(run / "spec" / "table.md", "| 0.32 |  | ss_cold |", "| 0.32 |  | tt |")
+    with pytest.raises(RunError, match="places the worst"):
+        rows_of(run)
+
+
+def test_limit_other_than_the_configuration_is_caught(run):
+    replace_in(run / "spec" / "table.md", "at most 150", "at least 150")
+    with pytest.raises(RunError, match="limit"):
+        rows_of(run)
+
+
+# MISSING AND GARBLED FILES
+def test_missing_report_fails(run, tmp_path):
+    (run / "report.json").unlink()
+    code, doc, _ = generate(run, tmp_path)
+    assert code != 0
+    assert not (doc / "datasheet.rst").exists()
+
+
+def test_missing_table_fails(run, tmp_path):
+    (run / "spec" / "table.md").unlink()
+    assert generate(run, tmp_path)[0] != 0
+
+
+@pytest.mark.parametrize("old, new", [
+    ("| 143.4 | uW | tt |", "| 14x.4 | uW | tt |"),
+    ("| met |\n", "| fine |\n"),
+    ("| 0.75 | V | ss_cold | 0.55 | 0.75 | met |", "| 0.75 | V | ss_cold |"),
+    ("| Row | Limit |", "| Name | Limit |"),
+])
+def test_garbled_table_fails(run, tmp_path, old, new):
+    replace_in(run / "spec" / "table.md", old, new)
+    assert generate(run, tmp_path)[0] != 0
+
+
+def test_garbled_values_fail(run, tmp_path):
+    replace_in(run / "spec" / "values.csv", "sense_trip,tt,0.55,V,configured", "sense_trip,tt,,V,configured")
+    assert generate(run, tmp_path)[0] != 0
+
+
+def test_garbled_model_fails(run, tmp_path):
+    path = run / "spec" / "model" / "tt" / "model.json"
+    path.write_text(path.read_text()[:200])
+    assert generate(run, tmp_path)[0] != 0
+
+
+def test_garbled_report_fails(run, tmp_path):
+    (run / "report.json").write_text('{"verdict": "OPEN"}')
+    assert generate(run, tmp_path)[0] != 0
+
+
+# WHOLE DATASHEET
+def test_datasheet_plots_and_readme(run, tmp_path):
+    code, doc, readme = generate(run, tmp_path)
+    assert code == 0
+    text = (doc / "datasheet.rst").read_text()
+    assert text.startswith(".. Generated by tools/datasheet.py from the test run of commit 0000000")
+    assert "not measured" in text
+    assert "Not drawn, because the run holds no model.csv of the calibrate bench at tt." in text
+    for name in ("ring_frequency", "sensitivity_vcell", "sensitivity_current"):
+        path = doc / "datasheet" / f"{name}.png"
+        assert 600 <= png_width(path) <= 800
+        assert path.stat().st_size < 60_000
+        assert f"datasheet/{name}.png" in text
+    assert not (doc / "datasheet" / "calibration.png").exists()
+
+    result = readme.read_text()
+    assert "Text kept above the markers." in result and "Text kept below the markers." in result
+    assert "Old results." not in result
+    assert "test run of commit 0000000" in result
+    assert "| Read sensitivity after calibration | at least 0.15 | 0.32 (ss_cold) | +0.17 (+113%) |" in result
+
+
+def test_plot_of_a_removed_input_is_removed(run, tmp_path):
+    assert generate(run, tmp_path)[0] == 0
+    shutil.rmtree(run / "spec" / "mismatch")
+    code, doc, _ = generate(run, tmp_path)
+    assert code == 0
+    assert not (doc / "datasheet" / "sensitivity_current.png").exists()
+    assert "holds no samples.csv of the mismatch bench" in (doc / "datasheet.rst").read_text()
