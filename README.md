@@ -35,6 +35,9 @@ with both frequencies taken at the same leg code. The logic calibrates the leg c
 | rrm_div | `spice/rrm_div.spice` | single-phase divide by 2, reset by ro_en |
 | rrm_top | `spice/rrm_top.spice` | the analog top |
 | rrm_ctrl | `rtl/rrm_ctrl.sv` | calibration search and window counting |
+| model | `model/` | the ring's period equations fitted at each corner, calibration replay, jitter estimate, critical VCELL (report "Model of the read ring") |
+| logic bench | `benches/logic.py`, `benches/logic_tb.sv`, `benches/logic_reset_tb.sv` | Icarus bench of rrm_ctrl driven by the model's ring, and the reset test |
+| flow | `flow/` | the stock OpenROAD flow of rrm_ctrl on sky130_fd_sc_hd at the slow and fast corners |
 
 ## Ports
 
@@ -100,13 +103,15 @@ Own configurations of the drawn cells: rrm_lvlshift SIGNOFF PASS, rrm_blsw SIGNO
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice with XSPICE and d_cosim, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. `signoff/readringmonitor.toml` includes an exact copy of the locked limits and defines every bench. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice with XSPICE and d_cosim, Icarus Verilog, Magic, Yosys, OpenROAD with its stock flow under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`. `signoff/readringmonitor.toml` includes an exact copy of the locked limits and defines every bench. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
 
 ## Set-up
 
     make layout      # the drawn cells' GDS from their Magic scripts
     make readout     # the whole monitor with its logic calibrating at tt: code, both counts, sensitivity
     make check       # the tests, then signoff run on each configuration, then the pending list
+    make flow        # the logic through the stock OpenROAD flow: violations, slack and power
+    make vcell       # the model bench at the five corners, then the critical VCELL table
     make crossings   # block benches and trim at the crossings of the ranges, by hand, outside CI
     make datasheet RUN_NAME="clean-clone CI run of commit 0123abc"   # datasheet, plots and results above from a whole run
 
