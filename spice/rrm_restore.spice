@@ -44,4 +44,37 @@ XM3N pd_n p vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.8
 * own buffer, so the divider does not load the loop
 XM4P clk_ro p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM4N clk_ro p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* START-UP KICK
+* The host's 6 uA alone slews the gate line through most of the 24-cycle wait, so XMK adds
+* 11 to 37 uA from the rise of ro_en until the detector trips. The latch then holds the kick
+* and the detector's load off until ro_en falls, and nothing is left on the line while the ring runs.
+* 0.5 um length: a 1.98 V corner slews the line slowly enough for the detector to catch it
+XMK ibias kickb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* a quarter-length unit, so the channel charge drawn on the ramp is small against its trip current
+XMKD detect ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 270 kOhm of 2 kOhm/sq poly: detect falls a PMOS threshold below vdd at 1.8 to 3.2 uA,
+* 0.74 to 1.36 times the detector's current at the operating point
+XMKS load done vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRK load detect vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
+* detect is pulled up while idle, so every rise of ro_en starts a new kick
+XMKR detect ro_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* KICK LATCH
+* done = !(detect & doneb): the wide PMOS against the long NMOS puts the trip a threshold below
+* vdd, so the trip current hardly moves with the supply
+XMDP1 done detect vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDP2 done doneb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDN1 done detect ndone vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDN2 ndone doneb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* doneb = !(ro_en & done)
+XMBP1 doneb ro_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMBP2 doneb done vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMBN1 doneb ro_en ndoneb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMBN2 ndoneb done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* kickb = !(ro_en & doneb)
+XMKP1 kickb ro_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMKP2 kickb doneb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMKN1 kickb ro_en nkick vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMKN2 nkick doneb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends rrm_restore
