@@ -53,8 +53,9 @@ XM4N clk_ro p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 XMK ibias kickb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * a quarter-length unit, so the channel charge drawn on the ramp is small against its trip current
 XMKD detect ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 270 kOhm of 2 kOhm/sq poly: detect falls a PMOS threshold below vdd at 1.8 to 3.2 uA,
+* 295 kOhm of 2 kOhm/sq poly: detect falls a PMOS threshold below vdd at 1.8 to 3.2 uA,
 * 0.74 to 1.36 times the detector's current at the operating point
+* ngspice drops this resistor model's temperature coefficient, so it is simulated at its 25 C value
 XMKS load done vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRK load detect vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
 * detect is pulled up while idle, so every rise of ro_en starts a new kick
