@@ -477,3 +477,10 @@ by 33 ns, and stays on the pending list with the same miss at fs_hot. The
 fastest asserted ring at a crossing, 186.6 MHz at ff_hot_lo, is 2% above the
 182.9 MHz of ff_hot from which the logic's flow takes its div_clk; the flow's
 10% margin covers it.
+
+The mirror's start-up kick (note "Start-up kick on the mirror's gate line") then
+took ``mirror_start`` to 602 ns at ss_hot and 227 to 556 ns at the other
+crossings (``signoff sim crossings/crossings.toml mirror_start`` one crossing
+at a time, on the kick's branch before its merge). The trim was not rerun for
+the kick, which is off while the ring runs; at tt it gave the same code and
+frequencies as before.

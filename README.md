@@ -30,7 +30,7 @@ with both frequencies taken at the same leg code. The logic calibrates the leg c
 | rrm_lvlshift | `spice/rrm_lvlshift.spice`, `layout/rrm_lvlshift.tcl` | cross-coupled thick-oxide level shifter to vddh, vmax selector and en_hb driver (drawn) |
 | rrm_blsw | `spice/rrm_blsw.spice`, `layout/rrm_blsw.tcl` | thick-oxide transmission gates between the host bitlines and rbl, rblb (drawn) |
 | rrm_sense | `spice/rrm_sense.spice`, `layout/rrm_sense.tcl` | PMOS-skewed (lvt) sensing inverter and the wordline gate, held off through the precharge (drawn) |
-| rrm_restore | `spice/rrm_restore.spice` | restoring inverters, precharge pulse timed from the leg bias, and loop enable |
+| rrm_restore | `spice/rrm_restore.spice` | restoring inverter, latched precharge timed from the leg bias, loop enable, and the mirror's start-up kick |
 | rrm_drive | `spice/rrm_drive.spice`, `layout/rrm_drive.tcl` | precharge, MIM on rbl, base leg of 12 units, 5-bit leg array in a common-centroid row, mirror from ibias, code-step compensation, rblb keeper (drawn) |
 | rrm_div | `spice/rrm_div.spice` | single-phase divide by 2, reset by ro_en |
 | rrm_top | `spice/rrm_top.spice` | the analog top |
