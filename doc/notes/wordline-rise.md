@@ -61,7 +61,7 @@ The buffer costs less than the note above expected, because the enable line no l
 
 - Moving the whost PMOS to the supply end and widening it to 8 um took most of that back, since en_mid no longer toggles and the stack's resistance falls.
 - The wlg PMOS stays at 3 um. A 5 um PMOS brought the fall delay to 155 ps at tt but raised the load on wlg to 6 um of gate, which the sensing NOR's 0.5 um pull-down must discharge.
-- A standard 1 um buffer PMOS made the driver leak about 0.9 uA at ff_hot and 5 nA at tt, with 15 idle buffers holding their PMOS off. The hvt PMOS of 1.2 um rises within 13 ps of it at every corner and leaks less than the pass-gate driver did.
+- A standard 1 um buffer PMOS made the driver leak about 0.9 uA at ff_hot and 5 nA at tt, with 15 idle buffers holding their PMOS off. The hvt PMOS of 1.2 um rises within 13 ps of it at tt, ss_cold and ff_hot and leaks less than the pass-gate driver did.
 - Two inverters behind the pass gate, with the shared enable inverter kept, and a shared inverter pair in front of a single row inverter were both 40 ps or more slower on at least one edge and took 15 to 55% more energy a cycle.
 
 The wordline still falls 181 ps after wlg at tt (157 ps before) and 316 ps at ss_cold (236 ps before). The extra 24 ps at tt is the likely cause of the 1 uW rise in the drive block's power, since f_on moved by only 0.3%.
