@@ -484,3 +484,21 @@ crossings (``signoff sim crossings/crossings.toml mirror_start`` one crossing
 at a time, on the kick's branch before its merge). The trim was not rerun for
 the kick, which is off while the ring runs; at tt it gave the same code and
 frequencies as before.
+
+The wordline driver then gained an inverter in each row behind its pass gate
+(note "Wordline rise through the pass-gate enable", section on the per-row
+buffer). ``wldrv`` at the eight crossings on that design (a clean clone of
+commit 8f476f4, same command) gives a rise of 56 ps (ff_cold_hi) to 99 ps
+(ss_rc_low and ls_cross), inside the 150 ps at every crossing, and the
+unselected wordlines stay under 0.02 mV.
+
+``trim`` on the same commit, with the start-up kick and the per-row buffer in,
+calibrates to codes 5 (ff_hot_lo) to 22 (ss_cold_hi, sw_cross) with a largest
+code step of 3.36% and a sensitivity of 0.325 (ss_rc_low) to 0.473
+(ff_hot_lo). The fastest asserted ring is 187.1 MHz at ff_hot_lo, inside the
+10% that the logic's flow adds to the 182.9 MHz of ff_hot.
+
+``cell`` at the eight crossings on that commit, with the new wordline driver
+behind the host writes, meets its three rows at every crossing. With these
+reruns every block row and the trim hold at every crossing, and the crossings
+leave the pending list.

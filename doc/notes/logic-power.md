@@ -23,3 +23,6 @@ figure beside the analog one. The figure is an upper estimate for a run, since
 div_clk runs at about half its constraint at the calibrated code. Gating clk
 while idle would remove the idle part, which matters more for a monitor that
 runs only at start-up or on request. Neither change was made.
+
+The clean-clone CI run of commit 8f476f4 reads 834 uW on the same settings,
+after the start fix added two flip-flops.

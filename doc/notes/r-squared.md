@@ -62,3 +62,7 @@ Listed as unmet in the pending list with the figure of the last whole run. To cl
 The diagnosis of the third attempt's 0.05 is in the note "Loop time that followed the discharge": the loop time grew with the dip of rbl, so with the cell's current, and cancelled part of its signal. The latched restore holds the precharge at a fixed time from the trip.
 
 4. Latched precharge. On a scratch deck (the previous stop's CI netlist with the new restore, six timer units, the 4 um MIM, code 10) the 20 seeds gave R squared 0.907. That point drew about 185 uW at tt, so the timer went to three units and the MIM to 2.5 um (143 uW at code 14). The whole clean-clone run of that commit gave R squared 0.657 at code 14. Shorter discharges, from the smaller MIM, carry less of the cell's signal, while the deasserted loop still spreads by about 45 ps (the slow rise of sns on the deasserted ramp, through the restore's first inverter). Both are where the next attempt would work: a sharper sense edge on the slow ramp, and the charge of the MIM bought back from the wordline enable's power.
+
+## Fifth figure: the per-row wordline buffer
+
+The wordline driver then gained an inverter in each row behind its pass gate (note "Wordline rise through the pass-gate enable"), which took the rise from 231 to 69 ps at tt and the driver's share of the power down by 3.6 uW, and the mirror gained its start-up kick, which is off while the ring runs. The clean-clone CI run of commit 8f476f4 (mismatch at tt, code 14, 20 seeds) gave R squared 0.774, with a sensitivity spread of 0.0040, a read current spread of 7.7% and an f_off spread of 0.61%. A faster wordline lets the cell conduct at its saturated current for more of the short asserted discharge, so more of its spread reaches the sensitivity. This is the best figure on the logic-rule cell within the power limit, and the row stays unmet.
