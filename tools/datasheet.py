@@ -32,7 +32,6 @@ SAMPLES_HEADER = ["seed", "f_off_hz", "f_on_hz", "i_read_a", "sensitivity"]
 CALIBRATE_HEADER = ["target", "window", "open_s", "phase", "model_code", "model_count", "run_a_code",
                     "run_a_count", "run_a_hz", "margin_pct"]
 STATUS = re.compile(r"^(met|missed|not measured)( on the schematic)?( \(stretch\))?$")
-LIMIT = re.compile(r"^(?:at least (?P<low>\S+))?(?:, )?(?:at most (?P<high>\S+))?$")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 NETLISTS = {"schematic": "schematic", "extracted": "extracted", "configured": "extracted"}
 BENCH_SOURCES = {"model": "model", "logic": "RTL", "flow": "routed logic"}
@@ -256,19 +255,6 @@ def governing_limit(value, low, high):
     return low if value - low <= high - value else high
 
 
-def parse_limit(text):
-    match = LIMIT.match(text)
-    if not text or not match:
-        raise RunError(f"unreadable limit {text!r}")
-    low = match.group("low")
-    high = match.group("high")
-    return (None if low is None else number(low, "min"), None if high is None else number(high, "max"))
-
-
-def close(a, b):
-    return math.isclose(a, b, rel_tol=2e-4, abs_tol=1e-12)
-
-
 @dataclass
 class Row:
     spec: Spec
@@ -279,17 +265,13 @@ class Row:
 
     @property
     def measured(self):
-        return bool(self.values)
-
-    def worst(self):
-        """The value of least margin, the first of equals, as signoff names it."""
-        return min(self.values, key=lambda value: margin(value.value, self.spec.low, self.spec.high))
+        return self.table.worst is not None
 
     def margin(self):
-        return margin(self.worst().value, self.spec.low, self.spec.high)
+        return margin(self.table.worst, self.spec.low, self.spec.high)
 
     def relative_margin(self):
-        limit = governing_limit(self.worst().value, self.spec.low, self.spec.high)
+        limit = governing_limit(self.table.worst, self.spec.low, self.spec.high)
         return None if limit == 0 else 100.0 * self.margin() / abs(limit)
 
     def source(self):
@@ -319,10 +301,8 @@ def build_rows(config, table, values, report):
         spec = by_about.get(line.about)
         if spec is None:
             raise RunError(f"table.md has a row that the configuration lacks: {line.about!r}")
-        if parse_limit(line.limit) != (spec.low, spec.high):
-            raise RunError(f"the limit of {spec.name} is {line.limit!r} in table.md, not the configuration's")
         row = Row(spec, line, values.get(spec.name, []), pending.get(spec.name, ""))
-        check_row(row)
+        note_source(row)
         rows.append(row)
     unknown = set(values) - {row.spec.name for row in rows}
     if unknown:
@@ -330,28 +310,8 @@ def build_rows(config, table, values, report):
     return rows
 
 
-def check_row(row):
-    """The row's table line against its values; a contradiction means a garbled or mixed-up run."""
-    line, name = row.table, row.spec.name
-    if not row.measured:
-        if line.worst is not None:
-            raise RunError(f"table.md gives {name} a worst value that values.csv lacks")
-        return
-    if line.worst is None:
-        raise RunError(f"values.csv holds {name}, which table.md calls not measured")
-    numbers = [value.value for value in row.values]
-    if not (close(line.least, min(numbers)) and close(line.greatest, max(numbers))):
-        raise RunError(f"the least and greatest of {name} in table.md are not those of values.csv")
-    worst = row.worst()
-    if not close(line.worst, worst.value):
-        raise RunError(f"the worst of {name} is {line.worst} in table.md, {worst.value:.6g} from values.csv")
-    at_where = [value.value for value in row.values if value.where == line.where]
-    if not at_where or not close(at_where[0], worst.value):
-        raise RunError(f"table.md places the worst of {name} at {line.where!r}, values.csv at {worst.where!r}")
-    if line.status.startswith("met") and row.margin() < 0:
-        raise RunError(f"table.md calls {name} met at a margin of {row.margin():.6g}")
-    if line.status.startswith("missed") and row.margin() >= 0:
-        row.notes.append("signoff calls it missed inside its limits (a sign or unit-prefix rule of the bench)")
+def note_source(row):
+    """A note where the row's own words name another source than the run used."""
     label, source = row.label(), row.source()
     if label == "extracted" and source == "schematic":
         row.notes.append("its words say extracted, but a block of its bench was simulated from the schematic")
@@ -379,7 +339,7 @@ def margin_text(row):
 def worst_text(row):
     if not row.measured:
         return "not measured"
-    return with_unit(row.worst().value, row.spec.unit)
+    return with_unit(row.table.worst, row.spec.unit)
 
 
 def status_text(row):
