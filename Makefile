@@ -9,9 +9,10 @@ all: rtl layout
 
 rtl: build/rrm_ctrl.vvp
 
-build/rrm_ctrl.vvp: rtl/rrm_ctrl.sv
+# the clock gate's own model stands in for the kit's cell
+build/rrm_ctrl.vvp: rtl/rrm_ctrl.sv rtl/sim/dlclkp_model.sv
 	mkdir -p build
-	iverilog -g2012 -o $@ -s rrm_ctrl $<
+	iverilog -g2012 -o $@ -s rrm_ctrl $^
 
 # DRAWN CORE
 # one Magic script a cell, from the kit's device generators

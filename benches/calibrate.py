@@ -238,9 +238,10 @@ def logic_wrapper(folder):
     relative name and ngspice runs in this folder.
     """
     image = ROOT / "build/rrm_ctrl.vvp"
-    source = ROOT / "rtl/rrm_ctrl.sv"
-    if not image.is_file() or image.stat().st_mtime < source.stat().st_mtime:
-        raise SystemExit(f"{image} is missing or older than {source}; run make rtl")
+    sources = [ROOT / "rtl/rrm_ctrl.sv", ROOT / "rtl/sim/dlclkp_model.sv"]
+    for source in sources:
+        if not image.is_file() or image.stat().st_mtime < source.stat().st_mtime:
+            raise SystemExit(f"{image} is missing or older than {source}; run make rtl")
     shutil.copyfile(image, folder / "rrm_ctrl.vvp")
     text = (ROOT / "spice/rrm_ctrl_cosim.spice").read_text()
     if text.count('sim_args=["$ROOT/build/rrm_ctrl.vvp"]') != 1:

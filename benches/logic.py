@@ -28,6 +28,9 @@ class Case:
     target: int
     recal: bool = True
     restarts: tuple = ()    # cycles after start at which start rises again
+    idle: int = 4           # cycles with clk running before the start
+    stop_us: float = 0      # clk stopped this long, then 3 cycles before the start
+    host_rows: tuple = ()   # two rows that the host addresses while idle
 
     def bounds(self, code, asserted=False):
         if self.ring is None:
@@ -76,6 +79,11 @@ CASES = (
     Case("restart_early_w0_t128", TYPICAL, 0, 128, restarts=(12,)),
     Case("restart_late_w2_t128", TYPICAL, 2, 128, restarts=(late_restart(TYPICAL, 128, 2),)),
     Case("restart_last_w0_t128", TYPICAL, 0, 128, restarts=(last_restart(TYPICAL, 128, 0),)),
+    Case("restart_search_w1_t128", TYPICAL, 1, 128, restarts=(60, 100)),
+    Case("long_idle_w2_t128", TYPICAL, 2, 128, idle=2000),
+    Case("host_rows_w0_t128", TYPICAL, 0, 128, host_rows=(3, 12)),
+    Case("clock_stopped_w1_t128", TYPICAL, 1, 128, stop_us=10, host_rows=(9, 6)),
+    Case("stopped_stored_w0_t128", TYPICAL, 0, 128, recal=False, stop_us=2),
 )
 
 
@@ -97,9 +105,12 @@ def case_file(cases):
         start_ps = round(CLOCK_PS * (0.1 + (0.37 * index) % 0.8))
         first_edge_fs = round(0.5e15 / 50e6 * ((0.61 * index) % 1.0))
         restarts = list(case.restarts) + [0] * (2 - len(case.restarts))
+        hosts = list(case.host_rows) if case.host_rows else [-1, -1]
+        if len(hosts) != 2:
+            raise InputError(f"{case.name}: host_rows holds {len(hosts)} rows, 2 wanted")
         lines.append(" ".join(str(value) for value in (
             int(case.recal), case.window, case.target, index % 16, int(case.ring is None), start_ps,
-            *restarts, first_edge_fs)))
+            *restarts, first_edge_fs, case.idle, round(case.stop_us * 1e6), *hosts)))
         lines.append(" ".join(str(value) for value in half_periods_fs(case)))
     return "\n".join(lines) + "\n"
 
@@ -109,7 +120,9 @@ NUMBER = r"(-?[0-9]+|[0-9xXzZ]+)"
 WINDOW_KEYS = ("case", "code", "wl", "cycles", "count")
 RUN_KEYS = ("case", "start", "busy_rise", "busy_fall", "done_rise", "done_fall", "ro_en_rise", "ro_en_fall",
             "busy_rises", "busy_falls", "done_rises", "done_falls", "ro_en_rises", "ro_en_falls", "done_before",
-            "code", "count_off", "count_on", "status", "busy", "done", "ro_en", "wl_en", "sel_busy", "sel_idle")
+            "code", "count_off", "count_on", "status", "busy", "done", "ro_en", "wl_en", "sel_busy", "sel_idle",
+            "idle_clocks")
+HOST_KEYS = ("case", "row", "sel", "clock")
 
 
 def record(prefix, keys):
@@ -118,6 +131,8 @@ def record(prefix, keys):
 
 WINDOW_LINE = record("window", WINDOW_KEYS)
 RUN_LINE = record("run", RUN_KEYS)
+HOST_LINE = record("host", HOST_KEYS)
+STOPPED_LINE = record("stopped", ("case", "held"))
 TIMEOUT_LINE = re.compile(r"^timeout case=(\d+)$")
 END_LINE = re.compile(r"^end cases=(\d+)$")
 FINISH_LINE = re.compile(r"^\S+:\d+: \$finish called at \d+ \(\S+\)$")
@@ -130,6 +145,7 @@ def value(text):
 
 def parse_log(text):
     windows, runs, timeouts, ended = {}, {}, set(), None
+    hosts, stops = {}, {}
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
         if not line or FINISH_LINE.match(line):
@@ -142,6 +158,12 @@ def parse_log(text):
             if fields["case"] in runs:
                 raise InputError(f"log line {number}: case {fields['case']} has a second result")
             runs[fields["case"]] = fields
+        elif match := HOST_LINE.match(line):
+            fields = dict(zip(HOST_KEYS, map(value, match.groups())))
+            hosts.setdefault(fields["case"], []).append(fields)
+        elif match := STOPPED_LINE.match(line):
+            case, held = map(value, match.groups())
+            stops.setdefault(case, []).append(held)
         elif match := TIMEOUT_LINE.match(line):
             timeouts.add(int(match.group(1)))
         elif match := END_LINE.match(line):
@@ -150,9 +172,9 @@ def parse_log(text):
             raise InputError(f"log line {number} is not understood: {line[:120]!r}")
     if ended is None:
         raise InputError("the log has no end line, so the testbench stopped early")
-    if None in windows or None in runs:
+    if None in windows or None in runs or None in hosts or None in stops:
         raise InputError("a case number in the log holds unknown bits")
-    return windows, runs, timeouts, ended
+    return windows, runs, timeouts, ended, hosts, stops
 
 
 # CHECKS
@@ -187,6 +209,24 @@ def rule_result(case, off, on, stored_code):
         return next(counts, 0)
 
     return search_counts(count, case.target, case.window, count_on=count_on), asked
+
+
+def judge_idle(check, case, run, hosts, stops):
+    """The gated clock, the stopped clock and the host's rows while idle."""
+    name = case.name
+    check(f"{name}.idle_gated", run["idle_clocks"] == 0,
+          f"the gated clock rose {run['idle_clocks']} times while idle")
+    if case.host_rows:
+        seen = [(host["row"], host["sel"]) for host in hosts]
+        wanted = [(row, 1 << row) for row in case.host_rows]
+        check(f"{name}.host_rows", seen == wanted and all(host["clock"] == int(not case.stop_us) for host in hosts),
+              f"rows and sel {seen} while idle, {wanted} wanted")
+    elif hosts:
+        check(f"{name}.host_rows", False, f"{len(hosts)} host writes in a case without them")
+    if case.stop_us:
+        check(f"{name}.clock_stopped", stops == [1], f"outputs held through the stop: {stops}")
+    elif stops:
+        check(f"{name}.clock_stopped", False, "a stop in a case without one")
 
 
 def judge_case(check, case, index, windows, run, stored_code, done_expected):
@@ -269,7 +309,7 @@ def judge_case(check, case, index, windows, run, stored_code, done_expected):
 
 def judge(cases, text):
     """Every check of the run, from the testbench log."""
-    windows, runs, timeouts, ended = parse_log(text)
+    windows, runs, timeouts, ended, hosts, stops = parse_log(text)
     check = Checks()
     check("log.cases", ended == len(cases), f"{ended} of {len(cases)} cases ran")
     stored_code, done_expected = None, 0
@@ -285,6 +325,7 @@ def judge(cases, text):
             check(f"{case.name}.outputs_known", False, "an output holds unknown bits")
             stored_code, done_expected = None, 0
             continue
+        judge_idle(check, case, run, hosts.get(index, []), stops.get(index, []))
         stored_code = judge_case(check, case, index, windows.get(index, []), run, stored_code, done_expected)
         done_expected = run["done"]
     return check
@@ -334,7 +375,8 @@ def run_tool(arguments, log):
 
 def compile_bench(folder, top, bench):
     image = folder / f"{top}.vvp"
-    run_tool(["iverilog", "-g2012", "-o", str(image), "-s", top, str(ROOT / bench), str(ROOT / "rtl/rrm_ctrl.sv")],
+    run_tool(["iverilog", "-g2012", "-o", str(image), "-s", top, str(ROOT / bench), str(ROOT / "rtl/rrm_ctrl.sv"),
+              str(ROOT / "rtl/sim/dlclkp_model.sv")],
              folder / f"{top}.iverilog.log")
     return image
 

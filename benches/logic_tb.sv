@@ -21,7 +21,13 @@ module logic_tb;
 
     rrm_ctrl dut (.*);
 
-    always #(CLOCK_PS / 2) clk = ~clk;
+    // The clock keeps its grid while stopped, so a restart begins with a rising edge.
+    bit clock_on = 1'b1;
+
+    always begin
+        #(CLOCK_PS / 2);
+        if (clock_on) clk = ~clk;
+    end
 
     // CASE TABLE
     // half_fs holds the divider's half-period in fs, indexed by {wl_en, code}
@@ -73,6 +79,19 @@ module logic_tb;
     always @(posedge ro_en) begin ro_en_rises++; ro_en_rise_at = $realtime; end
     always @(negedge ro_en) begin ro_en_falls++; ro_en_fall_at = $realtime; end
 
+    // GATED CLOCK WHILE IDLE
+    int idle_clocks;
+    bit idle_counting = 1'b0;
+
+    always @(posedge dut.run_clk) if (idle_counting) idle_clocks++;
+
+    // HOST WRITES WHILE IDLE
+    task automatic host_write(input int host_row);
+        row = host_row;
+        #(CLOCK_PS / 4);
+        $display("host case=%0d row=%0d sel=%0d clock=%0d", case_index, host_row, sel, clock_on);
+    endtask
+
     function automatic longint at_ps(input realtime value);
         at_ps = $rtoi(value + 0.5);
     endfunction
@@ -80,16 +99,18 @@ module logic_tb;
     // ONE RUN
     task automatic run_case(input int file);
         int fields, run_recal, run_window, run_target, run_row, run_held, start_ps;
-        int restart_early, restart_late, phase, cycles;
+        int restart_early, restart_late, phase, cycles, idle, stop_ps, host_first, host_second;
         bit done_before;
         realtime start_at;
         logic [15:0] sel_busy;
+        logic [35:0] held_outputs;
 
-        fields = $fscanf(file, "%d %d %d %d %d %d %d %d %d", run_recal, run_window, run_target, run_row,
-                         run_held, start_ps, restart_early, restart_late, phase);
+        fields = $fscanf(file, "%d %d %d %d %d %d %d %d %d %d %d %d %d", run_recal, run_window, run_target,
+                         run_row, run_held, start_ps, restart_early, restart_late, phase, idle, stop_ps,
+                         host_first, host_second);
         for (int index = 0; index < 64; index++)
             fields += $fscanf(file, "%d", half_fs[index]);
-        if (fields != 73) begin
+        if (fields != 77) begin
             $display("error case=%0d table", case_index + 1);
             $finish;
         end
@@ -99,16 +120,40 @@ module logic_tb;
         recal    = run_recal;
         window   = run_window;
         target   = run_target;
-        row      = run_row;
         held     = run_held;
         phase_fs = phase;
-        repeat (4) @(negedge clk);
+        idle_clocks   = 0;
+        idle_counting = 1'b1;
+
+        // IDLE BEFORE THE START
+        if (stop_ps == 0 && host_first >= 0) begin
+            host_write(host_first);
+            host_write(host_second);
+        end
+        row = run_row;
+        repeat (idle) @(negedge clk);
+        if (stop_ps > 0) begin
+            clock_on = 1'b0;
+            held_outputs = {busy, done, code, count_off, count_on, status, ro_en, wl_en};
+            #(stop_ps / 2);
+            if (host_first >= 0) begin
+                host_write(host_first);
+                host_write(host_second);
+                row = run_row;
+            end
+            #(stop_ps / 2);
+            $display("stopped case=%0d held=%0d", case_index,
+                     held_outputs === {busy, done, code, count_off, count_on, status, ro_en, wl_en});
+            clock_on = 1'b1;
+            repeat (2) @(posedge clk);
+        end
         done_before = done;
         {busy_rises, busy_falls, done_rises, done_falls, ro_en_rises, ro_en_falls} = '0;
 
         // start a fraction of a cycle after a clock edge
         @(posedge clk);
         #(start_ps);
+        idle_counting = 1'b0;
         start = 1'b1;
         start_at = $realtime;
 
@@ -132,11 +177,11 @@ module logic_tb;
         $display({"run case=%0d start=%0d busy_rise=%0d busy_fall=%0d done_rise=%0d done_fall=%0d ",
                   "ro_en_rise=%0d ro_en_fall=%0d busy_rises=%0d busy_falls=%0d done_rises=%0d done_falls=%0d ",
                   "ro_en_rises=%0d ro_en_falls=%0d done_before=%0d code=%0d count_off=%0d count_on=%0d ",
-                  "status=%0d busy=%0d done=%0d ro_en=%0d wl_en=%0d sel_busy=%0d sel_idle=%0d"},
+                  "status=%0d busy=%0d done=%0d ro_en=%0d wl_en=%0d sel_busy=%0d sel_idle=%0d idle_clocks=%0d"},
                  case_index, at_ps(start_at), at_ps(busy_rise_at), at_ps(busy_fall_at), at_ps(done_rise_at),
                  at_ps(done_fall_at), at_ps(ro_en_rise_at), at_ps(ro_en_fall_at), busy_rises, busy_falls,
                  done_rises, done_falls, ro_en_rises, ro_en_falls, done_before, code, count_off, count_on,
-                 status, busy, done, ro_en, wl_en, sel_busy, sel);
+                 status, busy, done, ro_en, wl_en, sel_busy, sel, idle_clocks);
     endtask
 
     initial begin

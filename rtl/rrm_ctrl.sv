@@ -70,28 +70,43 @@ module rrm_ctrl (
     logic        slow_seen;
     logic [11:0] fast_count;   // last cleared trial, code c + 1
     logic        fast_seen;
-    logic [4:0]  result_code;
-    logic [11:0] result_count;
-    logic signed [16:0] result_offset;
+    logic        result_fast;  // the result is code + 1 and fast_count, not slow_count
     logic        silent;
 
     // START SYNCHRONISER
-    // busy is delayed beside the pin, so an edge that arrived while busy is dropped even
-    // when the synchroniser hands it on after done.
+    // These three flops are the only ones on the free clock. busy is delayed beside the
+    // pin, so an edge that arrived while busy is dropped even when the synchroniser hands
+    // it on after done.
     logic [2:0] start_sync;
     logic [1:0] busy_seen;
-    logic       start_rise;
+    logic       start_seen;
 
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            start_sync <= 3'b000;
-            busy_seen  <= 2'b00;
-        end else begin
-            start_sync <= {start_sync[1:0], start};
-            busy_seen  <= {busy_seen[0], busy};
-        end
+        if (!rst_n) start_sync <= 3'b000;
+        else        start_sync <= {start_sync[1:0], start};
 
-    assign start_rise = start_sync[1] & ~start_sync[2] & ~busy_seen[1];
+    assign start_seen = start_sync[1] & ~start_sync[2] & ~busy_seen[1] & ~busy;
+
+    // CLOCK GATES
+    // run_clk runs from a start seen until busy_seen has followed busy down, so the
+    // delayed busy clears before the gate closes. The sampled pins and the outputs
+    // stored at done have gates of their own below run_clk.
+    logic run_clk;
+    logic sample_clk;
+    logic result_clk;
+    logic run_enable;
+    logic result_load;
+
+    assign run_enable  = busy | busy_seen[1] | start_seen;
+    assign result_load = state == READ && timer == 6'd0 && kind == ON;
+
+    sky130_fd_sc_hd__dlclkp_1 run_gate (.CLK(clk), .GATE(run_enable), .GCLK(run_clk));
+    sky130_fd_sc_hd__dlclkp_1 sample_gate (.CLK(run_clk), .GATE(start_seen), .GCLK(sample_clk));
+    sky130_fd_sc_hd__dlclkp_1 result_gate (.CLK(run_clk), .GATE(result_load), .GCLK(result_clk));
+
+    always_ff @(posedge run_clk or negedge rst_n)
+        if (!rst_n) busy_seen <= 2'b00;
+        else        busy_seen <= {busy_seen[0], busy};
 
     // WINDOW COUNTER (DIV_CLK DOMAIN)
     // The clear is a register of the reference domain, so it also empties the
@@ -140,8 +155,8 @@ module rrm_ctrl (
     logic signed [16:0] high_offset;
     logic               pick_high;
     logic [4:0]         pick_code;
-    logic [11:0]        pick_count;
-    logic signed [16:0] pick_offset;
+    logic [11:0]        result_count;
+    logic signed [16:0] result_offset;
     logic [5:0]         last_gate_cycle;
 
     assign count_offset = offset(window_count, window_q, target_q);
@@ -179,48 +194,72 @@ module rrm_ctrl (
         high_offset = offset(high_count, window_q, target_q);
         pick_high   = high_valid && distance(high_offset) < distance(low_offset);
         pick_code   = pick_high ? low_code + 5'd1 : low_code;
-        pick_count  = pick_high ? high_count : low_count;
-        pick_offset = pick_high ? high_offset : low_offset;
     end
+
+    // Stored result of the calibration, taken at done. The code stays at the result
+    // through the asserted window, so it is not held twice.
+    assign result_count  = result_fast ? fast_count : slow_count;
+    assign result_offset = offset(result_count, window_q, target_q);
 
     // Window of 8 << window cycles; 64 wraps to 0, so the last count is 63.
     assign last_gate_cycle = (6'd8 << window_q) - 6'd1;
 
-    // SEQUENCER
-    always_ff @(posedge clk or negedge rst_n) begin
+    // SAMPLED PINS
+    always_ff @(posedge sample_clk or negedge rst_n)
         if (!rst_n) begin
-            state         <= IDLE;
-            kind          <= SEARCH;
-            timer         <= 6'd0;
-            step          <= 3'd0;
-            gate          <= 1'b0;
-            count_run     <= 1'b0;
-            row_q         <= 4'd0;
-            window_q      <= 2'd0;
-            target_q      <= 10'd0;
-            stored_code   <= FIRST_TRIAL;
-            slow_count    <= 12'd0;
-            slow_seen     <= 1'b0;
-            fast_count    <= 12'd0;
-            fast_seen     <= 1'b0;
-            result_code   <= FIRST_TRIAL;
-            result_count  <= 12'd0;
-            result_offset <= 17'sd0;
-            silent        <= 1'b0;
-            busy          <= 1'b0;
-            done          <= 1'b0;
-            code          <= FIRST_TRIAL;
-            count_off     <= 12'd0;
-            count_on      <= 12'd0;
-            status        <= VALID;
-            ro_en         <= 1'b0;
-            wl_en         <= 1'b0;
+            row_q    <= 4'd0;
+            window_q <= 2'd0;
+            target_q <= 10'd0;
+        end else begin
+            row_q    <= row;
+            window_q <= window;
+            target_q <= target;
+        end
+
+    // STORED RESULT
+    always_ff @(posedge result_clk or negedge rst_n)
+        if (!rst_n) begin
+            stored_code <= FIRST_TRIAL;
+            count_off   <= 12'd0;
+            count_on    <= 12'd0;
+            status      <= VALID;
+        end else begin
+            stored_code <= code;
+            count_off   <= result_count;
+            count_on    <= window_count;
+            if (silent || window_count == 12'd0)
+                status <= SILENT;
+            else if (code == 5'd31 && result_offset < 17'sd0)
+                status <= AT_TOP;
+            else if (code == 5'd0 && result_offset > 17'sd0)
+                status <= AT_ZERO;
+            else
+                status <= VALID;
+        end
+
+    // SEQUENCER
+    always_ff @(posedge run_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state       <= IDLE;
+            kind        <= SEARCH;
+            timer       <= 6'd0;
+            step        <= 3'd0;
+            gate        <= 1'b0;
+            count_run   <= 1'b0;
+            slow_count  <= 12'd0;
+            slow_seen   <= 1'b0;
+            fast_count  <= 12'd0;
+            fast_seen   <= 1'b0;
+            result_fast <= 1'b0;
+            silent      <= 1'b0;
+            busy        <= 1'b0;
+            done        <= 1'b0;
+            code        <= FIRST_TRIAL;
+            ro_en       <= 1'b0;
+            wl_en       <= 1'b0;
         end else begin
             case (state)
-                IDLE: if (start_rise) begin
-                    row_q      <= row;
-                    window_q   <= window;
-                    target_q   <= target;
+                IDLE: if (start_seen) begin
                     busy       <= 1'b1;
                     done       <= 1'b0;
                     ro_en      <= 1'b1;
@@ -276,6 +315,9 @@ module rrm_ctrl (
                                 slow_seen  <= slow_seen_next;
                                 fast_count <= fast_next;
                                 fast_seen  <= fast_seen_next;
+                            end else begin
+                                // the count at code 0 is kept where the result reads it
+                                slow_count <= window_count;
                             end
                             if (kind == SEARCH && step != 3'd0) begin
                                 code <= kept_code | (5'b00001 << (step - 3'd1));
@@ -284,35 +326,21 @@ module rrm_ctrl (
                                 code <= 5'd0;
                                 kind <= ZERO;
                             end else begin
-                                result_code   <= pick_code;
-                                result_count  <= pick_count;
-                                result_offset <= pick_offset;
-                                code          <= pick_code;
-                                kind          <= ON;
-                                wl_en         <= 1'b1;
+                                result_fast <= pick_high;
+                                code        <= pick_code;
+                                kind        <= ON;
+                                wl_en       <= 1'b1;
                             end
                         end
 
                         OFF: begin
-                            result_code   <= code;
-                            result_count  <= window_count;
-                            result_offset <= count_offset;
-                            kind          <= ON;
-                            wl_en         <= 1'b1;
+                            slow_count  <= window_count;
+                            result_fast <= 1'b0;
+                            kind        <= ON;
+                            wl_en       <= 1'b1;
                         end
 
                         ON: begin
-                            stored_code <= result_code;
-                            count_off   <= result_count;
-                            count_on    <= window_count;
-                            if (silent || window_count == 12'd0)
-                                status <= SILENT;
-                            else if (result_code == 5'd31 && result_offset < 17'sd0)
-                                status <= AT_TOP;
-                            else if (result_code == 5'd0 && result_offset > 17'sd0)
-                                status <= AT_ZERO;
-                            else
-                                status <= VALID;
                             busy  <= 1'b0;
                             done  <= 1'b1;
                             ro_en <= 1'b0;

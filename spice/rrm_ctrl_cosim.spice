@@ -7,7 +7,7 @@
 + sel12 sel13 sel14 sel15 vdd vss params: vlogic={vdd}
 
 * LOGIC
-* Build the image first: iverilog -g2012 -o build/rrm_ctrl.vvp -s rrm_ctrl rtl/rrm_ctrl.sv
+* Build the image first with make rtl, which adds the clock gate's model to rtl/rrm_ctrl.sv.
 * signoff links the $ROOT path below into the run folder, since ngspice lowers
 * the case of a path in sim_args.
 .model rrm_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rrm_ctrl.vvp"]

@@ -12,7 +12,8 @@ ROOT = Path(__file__).parent.parent
 def bench_log(tmp_path_factory):
     image = tmp_path_factory.mktemp("rtl") / "tb_rrm_ctrl.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "tb_rrm_ctrl",
-                    str(ROOT / "tests/rtl/tb_rrm_ctrl.sv"), str(ROOT / "rtl/rrm_ctrl.sv")],
+                    str(ROOT / "tests/rtl/tb_rrm_ctrl.sv"), str(ROOT / "rtl/rrm_ctrl.sv"),
+                    str(ROOT / "rtl/sim/dlclkp_model.sv")],
                    check=True, capture_output=True, text=True)
     return subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
 
