@@ -7,23 +7,13 @@ create_clock -name clk -period 40 [get_ports clk]
 # reaches 91.4 MHz; with 10% on top that is 100.6 MHz, a 9.9 ns period.
 create_clock -name div_clk -period 9.9 [get_ports div_clk]
 
-# The upper counter bits run on count_low. Its clock is created only once the
-# tree is built, because the tree builder crashes on a clock that starts at a
-# register's output.
-if {[info exists ::clock_tree_built] && $::clock_tree_built} {
-    create_generated_clock -name count_clk -source [get_ports div_clk] -divide_by 2 \
-        [get_pins -of_objects [get_nets count_low] -filter "direction == output"]
-    set counter_clocks {div_clk count_clk}
-} else {
-    set counter_clocks {div_clk}
-}
-
-# The reference domain crosses into div_clk through gate_sync and reads the
-# count only while it is still, so the two domains are never timed together.
-# False paths cut them because a clock group added once timing is up does not
-# reach paths already found.
-set_false_path -from [get_clocks clk] -to [get_clocks $counter_clocks]
-set_false_path -from [get_clocks $counter_clocks] -to [get_clocks clk]
+# The upper counter bits ripple, each clocked by the bit below, and carry no
+# clock. The reference domain crosses into div_clk through gate_sync and reads
+# the count only while it is still, so the two domains are never timed
+# together. False paths cut them because a clock group added once timing is up
+# does not reach paths already found.
+set_false_path -from [get_clocks clk] -to [get_clocks div_clk]
+set_false_path -from [get_clocks div_clk] -to [get_clocks clk]
 
 # PORTS
 set inputs [delete_from_list [all_inputs] [get_ports {clk div_clk}]]

@@ -1,5 +1,5 @@
-# Timing is repaired here rather than in the stock CTS step, once the ripple
-# clock of the counter exists.
+# Timing is repaired here rather than in the stock CTS step, with the
+# constraints read again on the built tree.
 set ::clock_tree_built 1
 source $::env(RRM_SDC_FILE)
 set_propagated_clock [all_clocks]

@@ -113,8 +113,7 @@ module rrm_ctrl (
     // counter when div_clk has stopped and a stale count cannot be read.
     logic        counter_clear_n;
     logic [1:0]  gate_sync;
-    logic        count_low;
-    logic [10:0] count_high;
+    logic [11:0] count_bits;
     logic        overflow;
     logic [11:0] window_count;
 
@@ -125,21 +124,31 @@ module rrm_ctrl (
         else                  gate_sync <= {gate_sync[0], gate};
 
     always_ff @(posedge div_clk or negedge counter_clear_n)
-        if (!counter_clear_n)  count_low <= 1'b0;
-        else if (gate_sync[1]) count_low <= ~count_low;
+        if (!counter_clear_n)  count_bits[0] <= 1'b0;
+        else if (gate_sync[1]) count_bits[0] <= ~count_bits[0];
 
-    // Ripple stage: the upper bits run at half the divider rate and are read
-    // only while still, two reference cycles after the gate closes.
-    always_ff @(negedge count_low or negedge counter_clear_n)
-        if (!counter_clear_n) {overflow, count_high} <= 12'd0;
-        else if (!overflow)   {overflow, count_high} <= {1'b0, count_high} + 12'd1;
+    // Ripple stages: each bit toggles on the fall of the bit below, so only the
+    // lowest bit runs at the divider rate. The bits settle within a few stage
+    // delays and are read only while still, two reference cycles after the gate
+    // closes. They carry no clock of their own for timing.
+    for (genvar stage = 1; stage < 12; stage++) begin : ripple
+        always_ff @(negedge count_bits[stage - 1] or negedge counter_clear_n)
+            if (!counter_clear_n) count_bits[stage] <= 1'b0;
+            else                  count_bits[stage] <= ~count_bits[stage];
+    end
 
-    assign window_count = overflow ? 12'hfff : {count_high, count_low};
+    always_ff @(negedge count_bits[11] or negedge counter_clear_n)
+        if (!counter_clear_n) overflow <= 1'b0;
+        else                  overflow <= 1'b1;
+
+    assign window_count = overflow ? 12'hfff : count_bits;
 
     // DECISION ON THE WINDOW JUST READ
     // window_count comes from the div_clk domain without a synchroniser. It is
     // used only at the end of READ, when it has been still for two cycles, so
-    // its paths into this domain are false paths for timing.
+    // its paths into this domain are false paths for timing. Outside READ the
+    // decision sees 0, so its arithmetic stays still while the counter runs.
+    logic [11:0]        count_read;
     logic signed [16:0] count_offset;
     logic               too_fast;
     logic [4:0]         kept_code;
@@ -159,7 +168,8 @@ module rrm_ctrl (
     logic signed [16:0] result_offset;
     logic [5:0]         last_gate_cycle;
 
-    assign count_offset = offset(window_count, window_q, target_q);
+    assign count_read   = state == READ ? window_count : 12'd0;
+    assign count_offset = offset(count_read, window_q, target_q);
     assign too_fast     = count_offset > 17'sd0;
     assign kept_code    = too_fast ? code & ~(5'b00001 << step) : code;
 
@@ -169,10 +179,10 @@ module rrm_ctrl (
         fast_next      = fast_count;
         fast_seen_next = fast_seen;
         if (too_fast) begin
-            fast_next      = window_count;
+            fast_next      = count_read;
             fast_seen_next = 1'b1;
         end else begin
-            slow_next      = window_count;
+            slow_next      = count_read;
             slow_seen_next = 1'b1;
         end
     end
@@ -181,7 +191,7 @@ module rrm_ctrl (
     always_comb begin
         if (kind == ZERO) begin
             low_code   = 5'd0;
-            low_count  = window_count;
+            low_count  = count_read;
             high_count = fast_count;
             high_valid = 1'b1;
         end else begin
@@ -226,8 +236,8 @@ module rrm_ctrl (
         end else begin
             stored_code <= code;
             count_off   <= result_count;
-            count_on    <= window_count;
-            if (silent || window_count == 12'd0)
+            count_on    <= count_read;
+            if (silent || count_read == 12'd0)
                 status <= SILENT;
             else if (code == 5'd31 && result_offset < 17'sd0)
                 status <= AT_TOP;
@@ -305,7 +315,7 @@ module rrm_ctrl (
                     count_run <= 1'b0;
                     timer     <= 6'd1;
                     state     <= WAIT;
-                    if (window_count == 12'd0)
+                    if (count_read == 12'd0)
                         silent <= 1'b1;
 
                     case (kind)
@@ -317,7 +327,7 @@ module rrm_ctrl (
                                 fast_seen  <= fast_seen_next;
                             end else begin
                                 // the count at code 0 is kept where the result reads it
-                                slow_count <= window_count;
+                                slow_count <= count_read;
                             end
                             if (kind == SEARCH && step != 3'd0) begin
                                 code <= kept_code | (5'b00001 << (step - 3'd1));
@@ -334,7 +344,7 @@ module rrm_ctrl (
                         end
 
                         OFF: begin
-                            slow_count  <= window_count;
+                            slow_count  <= count_read;
                             result_fast <= 1'b0;
                             kind        <= ON;
                             wl_en       <= 1'b1;

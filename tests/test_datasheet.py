@@ -145,3 +145,28 @@ def test_plot_of_a_removed_input_is_removed(run, tmp_path):
     assert code == 0
     assert not (doc / "datasheet" / "sensitivity_current.png").exists()
     assert "holds no samples.csv of the mismatch bench" in (doc / "datasheet.rst").read_text()
+
+
+# POWER
+def test_power_table_sums_the_analog_and_logic_figures(run):
+    records = {part: (value, source) for part, value, source in datasheet.power_figures(list(rows_of(run).values()))}
+    assert records["Analog blocks and column, busy"][0] == "143.4 uW"
+    assert records["Logic, asserted window of a default run"] == (
+        "31.6 uW", "flow bench (routed logic, simulated activity)")
+    assert records["Logic, idle with clk running"][0] == "not measured"
+    assert records["Logic, idle with clk stopped"][0] == "6.2 nW"
+    assert records["Whole IP, busy"][0] == "175 uW"
+
+
+def test_whole_power_is_not_measured_without_the_logic(run):
+    rows = [row for row in rows_of(run).values() if row.spec.name != "logic_active_power"]
+    records = {part: value for part, value, _ in datasheet.power_figures(rows)}
+    assert records["Logic, asserted window of a default run"] == "not measured"
+    assert records["Whole IP, busy"] == "not measured"
+
+
+def test_power_in_the_datasheet_and_readme(run, tmp_path):
+    code, doc, readme = generate(run, tmp_path)
+    assert code == 0
+    assert "Whole IP, busy" in (doc / "datasheet.rst").read_text()
+    assert "| Whole IP, busy | 175 uW | sum of the analog blocks and the logic's asserted window |" in readme.read_text()

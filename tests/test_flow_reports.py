@@ -99,3 +99,43 @@ def test_power_without_a_total_fails(text):
 def test_missing_report_fails(tmp_path):
     with pytest.raises(ReportError):
         run_flow.read_report(tmp_path / "5_route_drc.rpt")
+
+
+# ACTIVITY RECORDS
+ANNOTATION = "vcd          4904\nunannotated     0\n"
+ACTIVE = "VCD info: dumpfile active.vcd opened for output.\nrecord phase=active cycles=34 div_clk_toggles=239\n"
+IDLE = "record phase=idle_clk cycles=250 finished=1 done=1 busy=0 ro_en=0\n"
+
+
+def test_annotation_counts_the_pins_left():
+    assert run_flow.annotation(ANNOTATION) == 0
+    assert run_flow.annotation(ANNOTATION.replace("unannotated     0", "unannotated     17")) == 17
+
+
+@pytest.mark.parametrize("text", ["", "vcd          4904\n", "unannotated     0\n",
+                                  ANNOTATION.replace(" 0", " x"), ANNOTATION + "unannotated 3\n"])
+def test_garbled_annotation_fails(text):
+    with pytest.raises(ReportError):
+        run_flow.annotation(text)
+
+
+def test_records_of_the_phases():
+    assert run_flow.record(ACTIVE, "active") == {"cycles": 34, "div_clk_toggles": 239}
+    assert run_flow.record(IDLE, "idle_clk")["cycles"] == 250
+    assert run_flow.record(IDLE.replace("idle_clk", "idle_stopped"), "idle_stopped")["done"] == 1
+
+
+@pytest.mark.parametrize("text, phase", [
+    ("", "active"),
+    (ACTIVE, "idle_clk"),
+    (ACTIVE + ACTIVE, "active"),
+    (ACTIVE.replace("cycles=34", "cycles=33"), "active"),
+    (ACTIVE.replace("toggles=239", "toggles=0"), "active"),
+    (ACTIVE.replace("toggles=239", "toggles=2x9"), "active"),
+    (IDLE.replace("finished=1", "finished=0"), "idle_clk"),
+    (IDLE.replace("busy=0", "busy=1"), "idle_clk"),
+    (IDLE.replace(" ro_en=0", ""), "idle_clk"),
+])
+def test_wrong_or_missing_record_fails(text, phase):
+    with pytest.raises(ReportError):
+        run_flow.record(text, phase)

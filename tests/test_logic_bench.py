@@ -65,7 +65,7 @@ def test_half_period_is_half_the_divider_period(bench):
 def test_known_log_passes(bench, cases):
     check = bench.judge(cases, LOG)
     assert check.failed == []
-    assert len(check.items) == 36
+    assert len(check.items) == 38
 
 
 def test_doubled_count_is_caught(bench, cases):
@@ -110,6 +110,43 @@ def test_second_run_is_caught(bench, cases):
 def test_unknown_output_fails(bench, cases):
     text = edit(LOG, "count_off=64 count_on=113", "count_off=x count_on=113")
     assert "stored_w2_t128.outputs_known" in failed(bench, cases, text)
+
+
+# IDLE
+def host_cases(bench):
+    return (bench.Case("middle_w3_t128", TYPICAL, 3, 128, host_rows=(3, 12)),
+            bench.Case("stored_w2_t128", TYPICAL, 2, 128, recal=False, stop_us=2, host_rows=(9, 6)))
+
+
+def with_idle(text, stopped_held=1, second_sel=4096):
+    lines = text.splitlines()
+    first = next(index for index, line in enumerate(lines) if line.startswith("window case=0"))
+    lines[first:first] = ["host case=0 row=3 sel=8 clock=1", f"host case=0 row=12 sel={second_sel} clock=1"]
+    second = next(index for index, line in enumerate(lines) if line.startswith("window case=1"))
+    lines[second:second] = ["host case=1 row=9 sel=512 clock=0", "host case=1 row=6 sel=64 clock=0",
+                            f"stopped case=1 held={stopped_held}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_idle_records_pass(bench):
+    assert failed(bench, host_cases(bench), with_idle(LOG)) == []
+
+
+def test_gated_clock_running_while_idle_is_caught(bench, cases):
+    text = edit(LOG, "idle_clocks=0", "idle_clocks=250")
+    assert failed(bench, cases, text) == ["middle_w3_t128.idle_gated"]
+
+
+def test_host_row_without_its_select_is_caught(bench):
+    assert failed(bench, host_cases(bench), with_idle(LOG, second_sel=8)) == ["middle_w3_t128.host_rows"]
+
+
+def test_outputs_moved_while_stopped_are_caught(bench):
+    assert failed(bench, host_cases(bench), with_idle(LOG, stopped_held=0)) == ["stored_w2_t128.clock_stopped"]
+
+
+def test_missing_host_writes_are_caught(bench):
+    assert "middle_w3_t128.host_rows" in failed(bench, host_cases(bench), LOG)
 
 
 # BROKEN LOGS

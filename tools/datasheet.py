@@ -429,15 +429,33 @@ def trim_points(run, corners):
     return points
 
 
-def flow_power(run):
-    """The logic's power from the flow bench's log, or None when the run has no flow bench."""
-    found = sorted((run / "spec" / "flow").glob("**/command.log"))
-    if not found:
-        return None
-    figures = read_figures(found[0])
-    if "power_uw" not in figures:
-        raise RunError(f"{found[0]} has no power_uw")
-    return figures["power_uw"]
+# POWER ROWS
+# name, part, source; the whole IP's active power is the sum of the first two
+POWER_ROWS = (
+    ("active_power", "Analog blocks and column, busy", "power bench (transistors)"),
+    ("logic_active_power", "Logic, asserted window of a default run", "flow bench (routed logic, simulated activity)"),
+    ("logic_idle_clock_power", "Logic, idle with clk running", "flow bench (routed logic, simulated activity)"),
+    ("logic_idle_stopped_power", "Logic, idle with clk stopped", "flow bench (routed logic, simulated activity)"),
+)
+
+
+def power_figures(rows):
+    """Rows of the power table, the whole IP's active power last."""
+    by_name = {row.spec.name: row for row in rows}
+    records, worst = [], {}
+    for name, part, source in POWER_ROWS:
+        row = by_name.get(name)
+        if row is not None and row.measured:
+            scale = {"uW": 1.0, "nW": 1e-3}.get(row.spec.unit)
+            if scale is None:
+                raise RunError(f"row {name} is in {row.spec.unit!r}, not uW or nW")
+            worst[name] = row.table.worst * scale
+        records.append([part, worst_text(row) if row is not None else "not measured", source])
+    parts = ("active_power", "logic_active_power")
+    total = sum(worst[name] for name in parts) if all(name in worst for name in parts) else None
+    records.append(["Whole IP, busy", f"{fmt(total)} uW" if total is not None else "not measured",
+                    "sum of the analog blocks and the logic's asserted window"])
+    return records
 
 
 def own_verdicts(run, cells_drawn):
@@ -648,7 +666,7 @@ def write_datasheet(args, run, report, config, rows, readme):
     samples = load(read_samples, run)
     calibration = load(read_calibration, run)
     trims = trim_points(run, corner_names)
-    logic_power = flow_power(run)
+    power_records = power_figures(rows)
     verdicts = own_verdicts(run, config.cells)
 
     ring_plot, ring_missing = plot_or_missing("ring_frequency", plot_ring, models, folder=images, run_name=run_name)
@@ -720,12 +738,11 @@ def write_datasheet(args, run, report, config, rows, readme):
 
     # POWER
     doc.heading("Power")
-    active = next((row for row in rows if row.spec.name == "active_power"), None)
-    analog = worst_text(active) if active else "not measured"
-    logic = f"{logic_power:.4g} uW" if logic_power is not None else "not measured (the run holds no flow bench)"
-    doc.add(list_table(["Part", "Power at tt", "From"], [
-        ["Analog blocks, busy", analog, "power bench (transistors)"],
-        ["Logic, 25 MHz clock", logic, "OpenROAD flow's power report (no row)"]]))
+    doc.add("The analog figure comes from the transistors. The logic's figures come from the routed netlist "
+            "at tt, with the activity of a gate-level simulation of a default run, div_clk at the typical "
+            "f_on / 2 in the asserted window. Nanoamp idle needs clk stopped, because with clk running the "
+            "start synchroniser and the clock gate stay clocked.")
+    doc.add(list_table(["Part", "Power at tt", "From"], power_records))
 
     # CALIBRATED OPERATING POINTS
     doc.heading("Calibrated operating points")
@@ -808,7 +825,7 @@ def write_datasheet(args, run, report, config, rows, readme):
         doc.add("The run holds no fault results.")
 
     (doc_dir / "datasheet.rst").write_text(doc.text())
-    return {"trims": trims, "verdicts": verdicts, "logic_power": logic_power}
+    return {"trims": trims, "verdicts": verdicts, "power": power_records}
 
 
 def write_readme(args, report, rows, extras):
@@ -833,6 +850,7 @@ def write_readme(args, report, rows, extras):
                for row in rows if row.spec.specification]
     parts.append(markdown_table(["Figure", "Specification", "Result (where)", "Margin", "Source", "Status"],
                                 records))
+    parts.append(markdown_table(["Power at tt", "Result", "From"], extras["power"]))
     trims = extras["trims"]
     if trims:
         codes = {corner: figures["code"] for corner, figures in trims.items()}
