@@ -248,39 +248,31 @@ module rrm_ctrl (
         end
 
     // SEQUENCER
+    // The end of each READ, and whether it leads to the asserted window.
+    logic read_end;
+    logic to_on;
+
+    assign read_end = state == READ && timer == 6'd0;
+    assign to_on    = kind == OFF || kind == ZERO || (kind == SEARCH && step == 3'd0 && slow_seen_next);
+
     always_ff @(posedge run_clk or negedge rst_n) begin
         if (!rst_n) begin
-            state       <= IDLE;
-            kind        <= SEARCH;
-            timer       <= 6'd0;
-            step        <= 3'd0;
-            gate        <= 1'b0;
-            count_run   <= 1'b0;
-            slow_count  <= 12'd0;
-            slow_seen   <= 1'b0;
-            fast_count  <= 12'd0;
-            fast_seen   <= 1'b0;
-            result_fast <= 1'b0;
-            silent      <= 1'b0;
-            busy        <= 1'b0;
-            done        <= 1'b0;
-            code        <= FIRST_TRIAL;
-            ro_en       <= 1'b0;
-            wl_en       <= 1'b0;
+            state     <= IDLE;
+            timer     <= 6'd0;
+            gate      <= 1'b0;
+            count_run <= 1'b0;
+            busy      <= 1'b0;
+            done      <= 1'b0;
+            ro_en     <= 1'b0;
+            wl_en     <= 1'b0;
         end else begin
             case (state)
                 IDLE: if (start_seen) begin
-                    busy       <= 1'b1;
-                    done       <= 1'b0;
-                    ro_en      <= 1'b1;
-                    slow_seen  <= 1'b0;
-                    fast_seen  <= 1'b0;
-                    silent     <= 1'b0;
-                    kind       <= recal ? SEARCH : OFF;
-                    step       <= 3'd4;
-                    code       <= recal ? FIRST_TRIAL : stored_code;
-                    timer      <= SETTLE_CYCLES - 6'd1;
-                    state      <= SETTLE;
+                    busy  <= 1'b1;
+                    done  <= 1'b0;
+                    ro_en <= 1'b1;
+                    timer <= SETTLE_CYCLES - 6'd1;
+                    state <= SETTLE;
                 end
 
                 SETTLE: if (timer == 6'd0) begin
@@ -315,51 +307,81 @@ module rrm_ctrl (
                     count_run <= 1'b0;
                     timer     <= 6'd1;
                     state     <= WAIT;
-                    if (count_read == 12'd0)
-                        silent <= 1'b1;
-
-                    case (kind)
-                        SEARCH, ZERO: begin
-                            if (kind == SEARCH) begin
-                                slow_count <= slow_next;
-                                slow_seen  <= slow_seen_next;
-                                fast_count <= fast_next;
-                                fast_seen  <= fast_seen_next;
-                            end else begin
-                                // the count at code 0 is kept where the result reads it
-                                slow_count <= count_read;
-                            end
-                            if (kind == SEARCH && step != 3'd0) begin
-                                code <= kept_code | (5'b00001 << (step - 3'd1));
-                                step <= step - 3'd1;
-                            end else if (kind == SEARCH && !slow_seen_next) begin
-                                code <= 5'd0;
-                                kind <= ZERO;
-                            end else begin
-                                result_fast <= pick_high;
-                                code        <= pick_code;
-                                kind        <= ON;
-                                wl_en       <= 1'b1;
-                            end
-                        end
-
-                        OFF: begin
-                            slow_count  <= count_read;
-                            result_fast <= 1'b0;
-                            kind        <= ON;
-                            wl_en       <= 1'b1;
-                        end
-
-                        ON: begin
-                            busy  <= 1'b0;
-                            done  <= 1'b1;
-                            ro_en <= 1'b0;
-                            state <= IDLE;
-                        end
-                    endcase
+                    if (kind == ON) begin
+                        busy  <= 1'b0;
+                        done  <= 1'b1;
+                        ro_en <= 1'b0;
+                        state <= IDLE;
+                    end else if (to_on) begin
+                        wl_en <= 1'b1;
+                    end
                 end
 
                 default: state <= IDLE;
+            endcase
+        end
+    end
+
+    // SEARCH REGISTERS
+    // search_clk pulses only where these registers load, at a start seen and at
+    // the end of each READ, so its enable is exactly their load condition.
+    logic search_clk;
+
+    sky130_fd_sc_hd__dlclkp_1 search_gate (.CLK(run_clk), .GATE(start_seen | read_end), .GCLK(search_clk));
+
+    always_ff @(posedge search_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            kind        <= SEARCH;
+            step        <= 3'd0;
+            slow_count  <= 12'd0;
+            slow_seen   <= 1'b0;
+            fast_count  <= 12'd0;
+            fast_seen   <= 1'b0;
+            result_fast <= 1'b0;
+            silent      <= 1'b0;
+            code        <= FIRST_TRIAL;
+        end else if (state == IDLE) begin
+            slow_seen <= 1'b0;
+            fast_seen <= 1'b0;
+            silent    <= 1'b0;
+            kind      <= recal ? SEARCH : OFF;
+            step      <= 3'd4;
+            code      <= recal ? FIRST_TRIAL : stored_code;
+        end else begin
+            if (count_read == 12'd0)
+                silent <= 1'b1;
+
+            case (kind)
+                SEARCH, ZERO: begin
+                    if (kind == SEARCH) begin
+                        slow_count <= slow_next;
+                        slow_seen  <= slow_seen_next;
+                        fast_count <= fast_next;
+                        fast_seen  <= fast_seen_next;
+                    end else begin
+                        // the count at code 0 is kept where the result reads it
+                        slow_count <= count_read;
+                    end
+                    if (kind == SEARCH && step != 3'd0) begin
+                        code <= kept_code | (5'b00001 << (step - 3'd1));
+                        step <= step - 3'd1;
+                    end else if (kind == SEARCH && !slow_seen_next) begin
+                        code <= 5'd0;
+                        kind <= ZERO;
+                    end else begin
+                        result_fast <= pick_high;
+                        code        <= pick_code;
+                        kind        <= ON;
+                    end
+                end
+
+                OFF: begin
+                    slow_count  <= count_read;
+                    result_fast <= 1'b0;
+                    kind        <= ON;
+                end
+
+                default: ;
             endcase
         end
     end

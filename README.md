@@ -34,7 +34,7 @@ with both frequencies taken at the same leg code. The logic calibrates the leg c
 | rrm_drive | `spice/rrm_drive.spice`, `layout/rrm_drive.tcl` | precharge, MIM on rbl, base leg of 12 units, 5-bit leg array in a common-centroid row, mirror from ibias, code-step compensation, rblb keeper (drawn) |
 | rrm_div | `spice/rrm_div.spice` | single-phase divide by 2, reset by ro_en |
 | rrm_top | `spice/rrm_top.spice` | the analog top |
-| rrm_ctrl | `rtl/rrm_ctrl.sv` | calibration search and window counting |
+| rrm_ctrl | `rtl/rrm_ctrl.sv`, `rtl/sim/dlclkp_model.sv` | calibration search and window counting, clock-gated while idle; the model stands in for the kit's clock gate in Icarus |
 | model | `model/` | the ring's period equations fitted at each corner, calibration replay, jitter estimate, critical VCELL (report "Model of the read ring") |
 | logic bench | `benches/logic.py`, `benches/logic_tb.sv`, `benches/logic_reset_tb.sv` | Icarus bench of rrm_ctrl driven by the model's ring, and the reset test |
 | flow | `flow/` | the stock OpenROAD flow of rrm_ctrl on sky130_fd_sc_hd at the slow and fast corners |
@@ -49,7 +49,7 @@ with both frequencies taken at the same leg code. The logic calibrates the leg c
 | ibias | input | 6 uA sunk by the mirror while busy is high |
 | bl, blb | inout | column bitlines on the host side |
 | whost | input | host access to the selected row while the monitor is idle |
-| clk | input | reference clock, 25 MHz |
+| clk | input | reference clock, 25 MHz; may be stopped while busy is low, and must run from at least 3 cycles before a rising edge of start until done |
 | rst_n | input | asynchronous reset, active low |
 | start | input | a rising edge requests a run |
 | recal | input | 1 runs the search before counting, 0 counts at the stored code |
