@@ -22,10 +22,12 @@ export SETUP_SLACK_MARGIN = 0.1
 # The stock tree is built of clkbuf_16, adds dummy loads, and pads the free
 # clock with delay buffers to match the latency behind the clock gates. At
 # 25 MHz each such buffer draws about 5 uW, more than the idle budget of the
-# logic, so the tree is built of clkbuf_2 without either, and hold is
-# repaired on the data paths instead.
+# logic, so the trees are built of clkbuf_2 without either, and hold is
+# repaired on the data paths instead. The free clock reaches only the start
+# synchroniser and the run gate, so the clk pin drives them without a tree.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -dont_use_dummy_load \
-    -root_buf sky130_fd_sc_hd__clkbuf_2 -buf_list sky130_fd_sc_hd__clkbuf_2
+    -root_buf sky130_fd_sc_hd__clkbuf_2 -buf_list sky130_fd_sc_hd__clkbuf_2 \
+    -clk_nets {run_clk search_clk sample_clk result_clk div_clk}
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl
 # The stock scripts drop SDC_FILE before CTS, so post_cts.tcl reads the
