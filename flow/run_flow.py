@@ -172,7 +172,7 @@ def simulate_power(work, results, reports):
 
 
 def main():
-    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build")) / "flow"
+    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build")).resolve() / "flow"
     start = time.monotonic()
     results, reports = run_flow(work)
 

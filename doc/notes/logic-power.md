@@ -48,7 +48,8 @@ The runs were:
 
 - 2c1d15d: `signoff sim signoff/readringmonitor.toml flow` at 2c1d15d, then the simulation step of `flow/run_flow.py` at 008f87e on its routed netlist.
 - fd27046: `python3 flow/run_flow.py` at fd27046 (its own power step did not run), then the same simulation step on its routed netlist.
-- 008f87e, 8a9f47c and 5f117f8: `python3 flow/run_flow.py` on the tree of each commit.
+- 008f87e and 8a9f47c: `python3 flow/run_flow.py` on the tree of each commit.
+- 5f117f8: `signoff sim signoff/readringmonitor.toml flow` at 5f117f8, which gave the same figures as `python3 flow/run_flow.py` on its tree.
 
 Every routed design of the table met the flow rows (0 violations, setup and hold slack positive at the slow and fast corners). At 5f117f8 the worst setup slack is 8.37 ns and the worst hold slack 0.150 ns.
 
@@ -57,6 +58,8 @@ What each step bought:
 - With clk stopped the logic draws its leakage, about 5 nW, in every version. Gating cannot change it.
 - With clk running, the gates took idle from 299 uW to 76 uW, the smaller tree to 8.9 uW, and dropping the free clock's tree to 3.8 uW. That is the three synchroniser flops (about 1.0 uW each) and the run gate's clock pin (0.64 uW).
 - Over the asserted window, the gates alone saved 48 uW, since the window clocks every register that changes in a run. The smaller tree, the ripple counter and the still decision input saved 312 uW, search_gate another 56 uW and the free clock's tree 4 uW.
+
+The planted case `tests/faults/clock_gate_enable_tied.patch` ties the run gate's enable on. On a patched copy of 5f117f8, `python3 flow/run_flow.py` gave 34.9 uW idle with clk running (85.7 uW over the asserted window, 5.04 nW with clk stopped), so the idle row catches it.
 
 Nanoamp idle needs clk stopped. With clk running the logic draws about 3.8 uW, 2.1 uA from 1.8 V.
 
