@@ -61,4 +61,5 @@ meas tran q_step INTEG i(Vistep) FROM=4.9u TO=6u
 meas tran q_rest INTEG i(Vistep) FROM=3.8u TO=4.9u
 let c_rbl_ff = (q_step - q_rest) / 0.2 * 1e15
 echo "c_rbl_ff = $&c_rbl_ff"
+.include $ROOT/benches/run_time.inc
 .endc

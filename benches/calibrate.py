@@ -46,6 +46,14 @@ LEAD_CODES = 2
 
 WORDS = {"code": 5, "count_off": 12, "count_on": 12, "status": 2}
 
+# RUN TIME
+# printed for tools/run_times.py
+RUN_TIME = f"""
+* RUN TIME
+let run_stop = time[length(time) - 1]
+echo "run time simulated $&run_stop s"
+shell sh {ROOT / 'benches/cpu_time.sh'}"""
+
 RUN_A = """
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -117,6 +125,7 @@ meas tran q_row9 find v(xtop.xcolumn.xcell9.q) at=950n
 
 * RESULT WORDS
 {words}
+{run_time}
 .endc
 .end
 """
@@ -156,6 +165,7 @@ meas tran q_row3 find v(xtop.xcolumn.xcell3.q) at={check}
 set wr_singlescale
 set wr_vecnames
 wrdata ro.txt xtop.clk_ro
+{run_time}
 .endc
 .end
 """
@@ -211,6 +221,7 @@ def deck_a(folder, target, readback):
     body = body.replace("{schedule}", "\n".join(schedule)).replace("{host}", str(ROOT / "benches/host.inc"))
     body = body.replace("{events}", "\n".join(measures)).replace("{end}", f"{end + 50e-9:g}")
     body = body.replace("{calibrated}", f"{CALIBRATION_READ:g}")
+    body = body.replace("{run_time}", RUN_TIME)
     parts = [
         "calibration and pattern readback with the logic" if readback else "calibration to a lower target with the logic",
         *common_includes(),
@@ -261,6 +272,7 @@ def deck_b(codes):
     body = RUN_B.replace("{stops}", stops).replace("{sweep}", "\n".join(sweep))
     body = body.replace("{first}", code_pins(codes[0]))
     body = body.replace("{end}", f"{end:g}").replace("{check}", f"{end - 10e-9:g}")
+    body = body.replace("{run_time}", RUN_TIME)
     parts = [
         "deasserted ring frequency at the codes that the replay can reach",
         *common_includes(),

@@ -128,5 +128,6 @@ echo "read_flip = $&read_flip"
 echo "write0_ok = $&write0_ok"
 echo "write1_ok = $&write1_ok"
 echo "c_bl_ff = $&c_bl_ff"
+.include $ROOT/benches/run_time.inc
 .endc
 .end

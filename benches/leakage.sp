@@ -48,5 +48,6 @@ set worst_abs
 .include $ROOT/benches/worst.inc
 let bitline_na = worst * 1e9
 echo "bitline_na = $&bitline_na"
+.include $ROOT/benches/run_time.inc
 .endc
 .end

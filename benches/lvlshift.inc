@@ -52,4 +52,5 @@ echo "static_na = $&static_na"
 
 * POWER-UP STATE
 meas tran en_h_start_v MAX v(en_h) FROM=1u TO=4.9u
+.include $ROOT/benches/run_time.inc
 .endc

@@ -27,5 +27,6 @@ let settle_ns = (t_in - 10n)*1e9
 let leg_ua = i_final*1e6
 echo "settle_ns = $&settle_ns"
 echo "leg_ua = $&leg_ua"
+.include $ROOT/benches/run_time.inc
 .endc
 .end

@@ -59,6 +59,11 @@ meas tran i_read avg iblh from=1.96u to=2u
 echo "f_off = $&f_off"
 echo "f_on = $&f_on"
 echo "i_read = $&i_read"
+
+* RUN TIME
+let run_stop = time[length(time) - 1]
+echo "run time simulated $&run_stop s"
+shell sh {cpu_time}
 .endc
 .end
 """
@@ -95,7 +100,7 @@ def deck_text(seed, folder):
         f".include {ROOT / 'spice/rrm_top.spice'}",
         f".include {ROOT / 'benches/monitor_fixture.inc'}",
         ".option method=gear reltol=1e-4",
-        BODY.replace("{code_lines}", code_lines),
+        BODY.replace("{code_lines}", code_lines).replace("{cpu_time}", str(ROOT / "benches/cpu_time.sh")),
     ]
     return "\n".join(parts)
 

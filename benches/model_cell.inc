@@ -20,5 +20,8 @@ dowhile point lt length(i_read)
   echo "cell $&cell_v $&cell_i"
   let point = point + 1
 end
+* RUN TIME
+echo "run time simulated none"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

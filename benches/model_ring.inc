@@ -82,5 +82,9 @@ dowhile n lt 10
   end
   let n = n + 1
 end
+* RUN TIME
+let run_stop = time[length(time) - 1]
+echo "run time simulated $&run_stop s"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -22,5 +22,8 @@ alter vrbl dc=$&trip
 noise v(sns) vrbl dec 20 1k 100g
 setplot noise2
 echo "sense_onoise_total = $&onoise_total"
+* RUN TIME
+echo "run time simulated none"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -39,5 +39,9 @@ let powerdown_na = i_down*1e9
 echo "code = $&code"
 echo "active_uw = $&active_uw"
 echo "powerdown_na = $&powerdown_na"
+* RUN TIME
+let run_stop = time[length(time) - 1]
+echo "run time simulated $&run_stop s"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

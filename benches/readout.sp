@@ -76,5 +76,6 @@ echo "count_on = $&count_on"
 echo "status = $&status"
 echo "count_error_pct = $&count_error_pct"
 echo "sensitivity = $&sensitivity"
+.include $ROOT/benches/run_time.inc
 .endc
 .end

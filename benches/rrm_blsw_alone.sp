@@ -45,5 +45,6 @@ if ron_blb > ron_bl
   let ron_kohm = ron_blb / 1000
 end
 echo "ron_kohm = $&ron_kohm"
+.include $ROOT/benches/run_time.inc
 .endc
 .end

@@ -41,5 +41,6 @@ alter vro dc = 0
 op
 let leg_off_na = -i(vrbl) * 1e9
 echo "leg_off_na = $&leg_off_na"
+.include $ROOT/benches/run_time_dc.inc
 .endc
 .end

@@ -36,5 +36,6 @@ meas tran t_hbr TRIG v(en) VAL=$&half_d TD=1.4u FALL=1 TARG v(en_hb) VAL=$&half_
 let flip = max(max(t_hr, t_hbf), max(t_hf, t_hbr))
 let flip_ns = flip * 1e9
 echo "flip_ns = $&flip_ns"
+.include $ROOT/benches/run_time.inc
 .endc
 .end

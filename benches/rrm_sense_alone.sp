@@ -39,5 +39,6 @@ let trip_droop_v = v(vdd)[0] - v_trip
 echo "trip_droop_v = $&trip_droop_v"
 echo "wlg_before_v = $&wlg_before_v"
 echo "wlg_after_v = $&wlg_after_v"
+.include $ROOT/benches/run_time.inc
 .endc
 .end

@@ -12,5 +12,6 @@ let half = v(vdd)[0]/2
 meas dc trip find v(rbl) when v(sns)=half
 let trip_droop_v = v(vdd)[0] - trip
 echo "trip_droop_v = $&trip_droop_v"
+.include $ROOT/benches/run_time_dc.inc
 .endc
 .end

@@ -23,5 +23,6 @@ meas tran t_wlg when v(wlg)=half fall=1
 let wlg_delay_ps = (t_wlg - t_trip)*1e12
 echo "dynamic_droop_v = $&dynamic_droop_v"
 echo "wlg_delay_ps = $&wlg_delay_ps"
+.include $ROOT/benches/run_time.inc
 .endc
 .end

@@ -130,5 +130,6 @@ echo "en_h_max_v = $&en_h_max_v"
 * ABSENT SUPPLIES
 meas tran vddh_float_v MAX v(vddh_a2) FROM=0 TO=40u
 meas tran vdd_absent_v MAX v(vdd_b) FROM=0 TO=40u
+.include $ROOT/benches/run_time.inc
 .endc
 .end

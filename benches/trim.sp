@@ -32,5 +32,6 @@ echo "code_step_pct = $&code_step_pct"
 echo "f_off_mhz = $&f_off_mhz"
 echo "f_on_mhz = $&f_on_mhz"
 echo "sensitivity = $&sensitivity"
+.include $ROOT/benches/run_time.inc
 .endc
 .end

@@ -73,5 +73,6 @@ echo "wl_rise_ps = $&wl_rise_ps"
 echo "wl_fall_ps = $&wl_fall_ps"
 echo "wl_delay_ps = $&wl_delay_ps"
 echo "wl_unsel_mv = $&wl_unsel_mv"
+.include $ROOT/benches/run_time.inc
 .endc
 .end

@@ -1,0 +1,2 @@
+model cell table
+.end

@@ -1,0 +1,2 @@
+model ring table
+.end

@@ -1,0 +1,2 @@
+Read ring trim search at one corner
+.end
