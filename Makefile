@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl layout readout flow vcell crossings datasheet test check clean
+.PHONY: all rtl layout readout flow vcell crossings datasheet run-times test check clean
 
 all: rtl layout
 
@@ -59,6 +59,13 @@ RUN_NAME ?=
 datasheet:
 	@test -n "$(RUN_NAME)" || { echo 'RUN_NAME must name the run, e.g. RUN_NAME="clean-clone CI run of commit 0123abc"' >&2; exit 1; }
 	$(PYTHON) tools/datasheet.py $(RUN) --run "$(RUN_NAME)"
+
+# RUN TIMES
+# simulated, CPU and wall time of every ngspice run, from the files of a whole signoff run
+run-times:
+	@test -n "$(RUN_NAME)" || { echo 'RUN_NAME must name the run, e.g. RUN_NAME="clean-clone CI run of commit 0123abc"' >&2; exit 1; }
+	$(PYTHON) tools/run_times.py $(RUN) --run "$(RUN_NAME)" > build/run_times.rst
+	mv build/run_times.rst doc/run_times.rst
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

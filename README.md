@@ -114,5 +114,6 @@ The project needs `signoff`, the sign-off command installed on the design machin
     make vcell       # the model bench at the five corners, then the critical VCELL table
     make crossings   # block benches and trim at the crossings of the ranges, by hand, outside CI
     make datasheet RUN_NAME="clean-clone CI run of commit 0123abc"   # datasheet, plots and results above from a whole run
+    make run-times RUN_NAME="clean-clone CI run of commit 0123abc"   # simulated, CPU and wall time of every ngspice run of a whole run
 
 `.ci/run` installs the Python packages of `requirements.txt` and calls `make check`.
