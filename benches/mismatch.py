@@ -14,7 +14,7 @@ from readring.ngspice import run  # noqa: E402
 ROOT = Path.cwd()
 SEEDS = range(101, 121)
 CODE = 14                   # the tt code of the trim bench
-WORKERS = 4
+WORKERS = 2                 # signoff runs other benches beside this one
 
 BODY = """
 .control

@@ -1,20 +1,17 @@
 * MODEL TABLES OF THE RING
-* the trim search first (the transistors' own calibrated code and sensitivity), then
-* deasserted windows at codes that switch each leg alone and asserted windows around the tt code
-.option method=gear reltol=1e-4
+* the trim search first (the transistors' own calibrated code and sensitivity, and six
+* deasserted points), then deasserted windows at both ends and at code 8, and asserted
+* windows around the tt code
+.option method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1
-let t_end = 6.6u
-stop when time = 3.9u
-stop when time = 4.2u
-stop when time = 4.5u
-stop when time = 4.8u
-stop when time = 5.1u
-stop when time = 5.4u
-stop when time = 5.7u
-stop when time = 6.0u
-stop when time = 6.3u
+let t_end = 5.1u
+stop when time = 3.85u
+stop when time = 4.1u
+stop when time = 4.35u
+stop when time = 4.6u
+stop when time = 4.85u
 .include $ROOT/benches/trim_search.inc
 echo "trim_code = $&code"
 echo "trim_f_off = $&f_off"
@@ -35,23 +32,22 @@ let i_unit = (6u - v_ibias/50meg)/10
 echo "i_unit = $&i_unit"
 
 * TABLE WINDOWS
-* 100 ns to settle after the code step, then five periods
-let table_codes = vector(10)
+* 100 ns to settle after the code step, then five periods. Code 0 at ss_cold (about 19 ns a
+* period) ends its measure near 215 ns. Codes 1, 2, 4 and 16 were dropped, and the model's
+* figures compared without them (note "CPU time of the benches").
+let tw_table = 250n
+let table_codes = vector(6)
 let table_codes[0] = 0
-let table_codes[1] = 1
-let table_codes[2] = 2
-let table_codes[3] = 4
-let table_codes[4] = 8
-let table_codes[5] = 16
-let table_codes[6] = 31
-let table_codes[7] = 10
-let table_codes[8] = 14
-let table_codes[9] = 18
+let table_codes[1] = 8
+let table_codes[2] = 31
+let table_codes[3] = 10
+let table_codes[4] = 14
+let table_codes[5] = 18
 let n = 0
-dowhile n lt 10
+dowhile n lt 6
   let trial = table_codes[n]
   let wl = 0
-  if n gt 6
+  if n gt 2
     let wl = vhi
   end
   alter vwl dc=$&wl
@@ -66,7 +62,7 @@ dowhile n lt 10
   alter vc3 dc=$&b3
   alter vc4 dc=$&b4
   resume
-  let tstart = 3.6u + n*tw + 100n
+  let tstart = 3.6u + n*tw_table + 100n
   let ta = 0
   let tb = 0
   meas tran ta when v(xtop.clk_ro)=$&vth rise=1 td=$&tstart
@@ -75,7 +71,7 @@ dowhile n lt 10
   if tb gt ta
     let f = 5/(tb - ta)
   end
-  if n gt 6
+  if n gt 2
     echo "table on $&trial $&f"
   else
     echo "table off $&trial $&f"

@@ -6,7 +6,7 @@ Read ring trim search at one corner
 
 * the free-running ring needs the tighter tolerance: a copy of the power deck at the default
 * chose a code about 7% fast with the latched restore (note "Integration tolerance of the free-running ring")
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 .control
 let t_end = 3.6u
