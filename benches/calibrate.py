@@ -38,7 +38,7 @@ ROW_CHANGE = 5.8e-6
 # RUN B SCHEDULE
 # the mirror settles until SWEEP_START, then one code a step: 100 ns to settle, the rest measured
 SWEEP_START = 1.2e-6
-STEP = 300e-9
+STEP = 200e-9
 SETTLE = 100e-9
 # The ring takes a few hundred ns to settle from a step of many codes, so every code of
 # the reach is entered through the codes just below it, as in a sweep of all codes.
@@ -99,10 +99,13 @@ xtop ro_en wl_en code0 code1 code2 code3 code4 sel0 sel1 sel2 sel3 sel4 sel5 sel
 
 * Rows 3 and 9 start opposite to the pattern, so only a good write passes.
 {initial}
-.option method=gear
+* KLU solves this netlist faster than the default sparse solver. The logic's A devices make
+* ngspice cut trtol from 7 to 1, and xtrtol puts it back (note "CPU time of the benches").
+.option method=gear klu
 
 .control
 set num_threads=1
+set xtrtol=7
 save clk div_clk start busy done vdd xtop.xcolumn.xcell3.q xtop.xcolumn.xcell9.q {saved}
 stop when time = {calibrated}
 tran 0.1n {end}
@@ -280,7 +283,7 @@ def deck_b(codes):
         f".include {ROOT / 'benches/host_tristate.inc'}",
         "* At the default reltol the free-running ring comes out about 0.9 % fast, enough to",
         "* move a window 0 count. Run A is already close, as the logic's events hold its steps short.",
-        ".option method=gear reltol=1e-4",
+        ".option method=gear reltol=1e-4 klu",
         body,
     ]
     return "\n".join(parts)

@@ -35,10 +35,10 @@ netlist:
 
 - the whole monitor in a quiet fixture (reltol 1e-4). It first runs the trim
   search, which gives the transistors' own code, f_off, f_on and
-  sensitivity. Then it runs deasserted windows at codes 0, 1, 2, 4, 8, 16 and
-  31, so that each leg is switched alone, and asserted windows at codes 10,
-  14 and 18. The reference unit current is the host current less its
-  50 MOhm, over the ten reference units;
+  sensitivity, and deasserted points around that code. Then it runs
+  deasserted windows at codes 0, 8 and 31, so that the table spans the whole
+  range, and asserted windows at codes 10, 14 and 18. The reference unit
+  current is the host current less its 50 MOhm, over the ten reference units;
 - the lone cell, read with bl, blb and wl at VDD, as VCELL falls from 1.8 to
   0.5 V in 25 mV steps. The sweep carries each point's state into the next,
   so a cell that read disturb flips stays flipped;

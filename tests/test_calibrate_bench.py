@@ -28,5 +28,5 @@ def test_deck_b_steps_through_the_codes(bench, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     deck = bench.deck_b([5, 6, 9])
     assert deck.count("stop when time") == 3
-    assert "tran 0.1n 2.1e-06" in deck
+    assert f"tran 0.1n {bench.SWEEP_START + 3 * bench.STEP:g}" in deck
     assert deck.count("resume") == 3
