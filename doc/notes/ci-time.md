@@ -1,0 +1,154 @@
+# CPU time of the benches
+
+The whole CI run is budgeted at 45 minutes on 8 cores: at most 220 CPU minutes for the rows, at most 10 minutes for the faults' reruns, and at most 15 minutes for any single ngspice run. The clean-clone run of 8f476f4 took 73 minutes, and its report gave only the wall time of each run, taken from file times while up to 15 ngspice processes shared the 8 cores. This note gives the CPU time of the largest benches at tt before and after each change, and the change in every figure that the change moved.
+
+We measured one corner at a time, with `/usr/bin/time -v signoff sim signoff/readringmonitor.toml BENCH --corner tt -j 1` (and `--samples 0` for trim), on a machine shared with three other sessions. CPU times come from the run-time lines below, or from user time for a run that predates them. Wall times are noisy and are not compared. The runs before a change were made at bf1fe80, which is 2c1d15d with the run-time lines and moves no figure, except the readout run, made at 2c1d15d. The runs after were made at 8263f79 (readout, trim, model) and 0badfeb (calibrate). The same CPU time varied by about 8% between two runs of one deck.
+
+## Run-time lines
+
+Every deck now prints two lines at the end of its control block, which `tools/run_times.py` reads:
+
+    run time simulated 1.18E-05 s
+    run time cpu 751.57 s
+
+The simulated time is the last point of the transient (`none` for a deck with only DC or noise analyses). The CPU time is read from `/proc` by `benches/cpu_time.sh`, because ngspice's own `rusage` gives wall time on this build. Two copies of a small RC deck pinned to one core each printed a "Total analysis time" of 19.1 s against 8.3 s of user time. Where a command bench captures ngspice's output through a pipe, the CPU line lands at the top of the log, since ngspice buffers its own output and the shell does not.
+
+The plain decks take the lines from `benches/run_time.inc` (or `run_time_dc.inc`), which signoff inlines with `$ROOT` filled in. The command benches write them into their own decks. `make run-times RUN_NAME="..."` writes `doc/run_times.rst` from a whole run, with the simulated, CPU and wall time of every bench, corner, sample and sub-run. A log without both lines, or with a garbled one, stops the report. Logs of runs made before these lines existed can't be read, so `doc/run_times.rst` still holds the old wall-time report of 8f476f4 until the next whole run.
+
+## Solver and step options
+
+We ran copies of the readout deck that `signoff sim ... readout --corner tt` wrote at 2c1d15d, stopped at 2.5 us, by `ngspice -b` with signoff's start-up file (one thread). The ring is measured over 80 periods from 1.4 us, inside the first search window at code 16.
+
+| Options | CPU (s) | Time points | Ring at code 16 (MHz) |
+|---|---|---|---|
+| as in the deck (sparse solver, trtol cut to 1 by the A devices, reltol 1e-3) | 259, 280 | 36971 | 104.686 |
+| KLU | 201 | 36957 | not measured |
+| `set xtrtol=7` | 217 | 26889 | 104.829 |
+| step 0.5 ns in place of 0.1 ns | 345 | 24371 | 105.232 |
+| reltol 1e-4 | 527 | 67359 | 104.415 |
+
+- ngspice uses its sparse solver unless asked for KLU. KLU gives the same time points for about 22% less CPU.
+- With any XSPICE A device in the netlist, ngspice cuts trtol from 7 to 1 for the whole circuit. The variable `xtrtol` sets it back. The ring moves 0.14% further from the reltol 1e-4 value (0.40% against 0.26%), about a tenth of a count in a 64-count window.
+- A longer step limit costs more CPU, through rejected steps, and moves the ring by 0.5%. We kept 0.1 ns.
+- reltol 1e-4 doubles the CPU of this deck, so the readout run could not fit its 15 minutes with it.
+
+## Readout
+
+`benches/readout.sp` now runs with KLU and `xtrtol=7`. The figures moved by one count near a tie between codes 13 and 14:
+
+| Figure | Before | After |
+|---|---|---|
+| CPU of the run (min) | 20.8 | 12.5 |
+| code | 14 | 13 |
+| count_off | 64 | 63 |
+| count_on | 114 | 113 |
+| count_error_pct (limit 5) | 0 | 1.5625 |
+| done_us (limit 12) | 9.7185 | 9.7185 |
+| sensitivity | 0.4386 | 0.4425 |
+
+The run is 1.66 times faster and fits the 15-minute cap. Both rows stay met.
+
+## Trim
+
+`benches/trim.sp` now uses KLU. At tt it chose the same code with the same frequencies to 0.01%:
+
+| Figure | Before | After |
+|---|---|---|
+| CPU of the run (s) | 415 | 390 |
+| code | 14 | 14 |
+| f_off_mhz | 100.30 | 100.30 |
+| f_on_mhz | 177.21 | 177.22 |
+| sensitivity | 0.43402 | 0.43403 |
+| code_step_pct (limit 7) | 2.1103 | 2.1308 |
+
+The quiet deck at reltol 1e-4 spends its time in the device models, so KLU gains only 6% here.
+
+## Model
+
+The model bench's ring deck ran the trim search (1.2 us of mirror settling and eight 300 ns windows) and then ten table windows of 300 ns, 6.6 us in all. Its figures are the fit of T_loop and Q to the deasserted table, the fit of the cell current and t_WL0 to the asserted table, the replays, and the agreement of the model's S with the transistors' S at the searched code.
+
+We kept the search. Its first six windows are also six deasserted table points around the calibrated code, and its last two are the window pair at that code. Dropping it would need a second run at the model's code, with its own 1.2 us of settling, and more table points near the code, so it would save at most 0.6 us of the 3.6 us it costs.
+
+We cut the table instead. A refit of the stored tables of the run before the change, without some deasserted codes, gave:
+
+| Deasserted table | sensitivity_error | sensitivity_0v9 | count_error_pct | model_code | T_loop (ns) | Q (fC) |
+|---|---|---|---|---|---|---|
+| search points and codes 0, 1, 2, 4, 8, 16, 31 (before) | 0.0018 | 0.3661 | 1.5625 | 14 | 4.687 | 82.21 |
+| without the table's 16 | 0.0021 | 0.3657 | 1.5625 | 14 | 4.677 | 82.29 |
+| without 16, 1 and 2 | 0.0021 | 0.3657 | 1.5625 | 14 | 4.669 | 82.41 |
+| without 16, 1, 2 and 4 | 0.0022 | 0.3656 | 1.5625 | 14 | 4.673 | 82.33 |
+
+Code 16 is always the search's first trial, so the table measured it twice. Code 8 stays, because the planted fault swaps the 8- and 16-unit legs and code 8 is not always a search point. The ring deck now measures codes 0, 8 and 31 deasserted and 10, 14 and 18 asserted, in windows of 250 ns (100 ns to settle and five periods, which code 0 at ss_cold ends near 215 ns), with KLU. It simulates 5.1 us.
+
+| Figure at tt | Before | After |
+|---|---|---|
+| CPU of the bench (min) | 18.3 | 10.3 |
+| CPU of the ring deck (min) | 18.0 | 10.1 |
+| sensitivity_error (limit 0.03) | 0.0018 | 0.0024 |
+| sensitivity_model | 0.4322 | 0.4316 |
+| sensitivity_transistors | 0.4340 | 0.4340 |
+| sensitivity_0v9 | 0.3661 | 0.3638 |
+| count_error_pct (limit 5) | 1.562 | 1.562 |
+| calibration_us (limit 12) | 9.72 | 9.72 |
+| model_code, trim_code | 14, 14 | 14, 14 |
+| t_loop_ns | 4.6866 | 4.6820 |
+| q_fc | 82.211 | 82.222 |
+| i_cell_ua | 111.79 | 107.16 |
+| t_wl0_ps | 331.2 | 314.4 |
+| fit_residual_pct | 0.571 | 0.330 |
+
+The table points themselves moved by up to 0.2% (code 31 from 127.57 to 127.33 MHz, now entered from code 8 rather than 16), and the asserted fit, which has only three points within 0.6% of each other, turned that into 4% of the cell's mean current and 17 ps of t_WL0. The rows' figures moved by at most 0.0023.
+
+The planted fault that swaps the two top code bits (`tests/faults/top_code_bits_swapped.patch`) is still caught with the shorter table. We applied the patch to a copy of the tree in `build/` and ran the model bench there at tt: model_agreement missed with 0.0779, against 0.03. The fault's reruns were not run at the other corners.
+
+At ss_cold, after the change, the ring deck took 7.4 CPU minutes (the bench 7.5) and gave sensitivity_error 0.0024, sensitivity_0v9 -0.0282 and a critical VCELL of 0.989 V, against -0.0314 and 0.988 V in the clean-clone run of 8f476f4. The ss_cold run before the change was not repeated here.
+
+## Calibrate
+
+Run A (calibration and readback, 8.2 us) and run L (the low target at tt, 5.75 us) now run with KLU and `xtrtol=7`. Run B (the settled sweep at reltol 1e-4) runs with KLU and 200 ns steps in place of 300 ns, so each code is measured over 100 ns, about ten periods, after the same 100 ns of settling. It swept 17 codes at tt both times.
+
+| At tt | Before | After |
+|---|---|---|
+| CPU of run A, simulated 8.2 us (min) | 14.0 | 7.5 |
+| CPU of run L, simulated 5.75 us (min) | 9.7 | 5.4 |
+| CPU of run B (min) | 9.9 (6.3 us) | 5.7 (4.6 us) |
+| CPU of the bench (min) | 33.6 | 18.5 |
+| code_error, pattern_errors, code_error_low_target | 0, 0, 0 | 0, 0, 0 |
+| code, code_model | 16, 16 | 16, 16 |
+| code_low_target, code_model_low_target | 5, 5 | 4, 4 |
+| count_off_row3, count_on_row3 | 16, 28 | 16, 29 |
+| count_off_row9, count_on_row9 | 16, 16 | 16, 16 |
+| done_us | 3.9585 | 3.9585 |
+
+Run B's frequencies moved by -0.03% to -0.26% (code 16 from 103.394 to 103.124 MHz), and run A's trial frequencies by +0.14% to +0.17%, with different divider phases at each opening. The low-target calibration then counted 13 rather than 12 at code 5 in its last window and chose code 4, and the replay on run B chose code 4 too. The smallest count margin of the replay (`model.csv`) was 0.20% before and 0.59% after. The bench's chain at tt is run L then run B, about 11 CPU minutes after the change.
+
+## Pools
+
+- The mismatch bench ran four samples at once. It now runs two, since signoff already fills the cores. Each sample is its own process with its own seed, so the figures can't change, and the bench was not run again.
+- The calibrate bench keeps two, so that run B starts while run A reads back.
+- The model bench keeps two. The second slot runs the cell and sense decks, which take under 15 s of CPU, beside the ring deck.
+
+## Estimate of the whole run
+
+We scale each bench of the clean-clone run of 8f476f4 by the ratio of CPU after to before at tt. Its figures are wall times taken while up to 15 processes shared 8 cores, so they lie above the CPU time, and our own CPU times, on a shared machine, lie above what a quiet CI machine would give. The ratios are taken from our runs only.
+
+| Bench | 8f476f4 (min) | Ratio at tt | Estimate (min) |
+|---|---|---|---|
+| calibrate | 114.7 | 0.55 | 63.1 |
+| trim | 92.7 | 0.94 | 87.1 |
+| model | 62.8 | 0.56 | 35.2 |
+| mismatch | 29.6 | 1 | 29.6 |
+| readout | 23.7 | 0.60 | 14.2 |
+| the rest (13 benches) | 60.5 | 1 | 60.5 |
+| all | 384 | | 290 |
+
+- The rows take about 290 CPU minutes, against 220. At full packing on 8 cores that is 36 minutes.
+- The faults' reruns are mostly the model bench at five corners, side by side. At 10.3 CPU minutes at tt and 7.5 at ss_cold, they take about 11 minutes, against 10.
+- With about 3 minutes of build and tests, the whole run lands near 50 minutes, against 45.
+- The longest single run is the readout run, at 12.5 CPU minutes, within 15.
+
+The rows and the faults are still over budget. The next levers that we see, none of them tried here:
+
+- KLU for every transient deck, for example through `[spice] options`, with each bench compared at tt. The noise deck of the model bench must keep the sparse solver.
+- The trim bench, now the largest at 15 runs of 3.6 us. Its windows of 300 ns hold 100 ns of settling and ten periods, and a window that ends before its tenth edge silently passes a zero frequency to the search, so shorter windows need a guard first.
+- The planted fault on the code bits could be aimed at a trim row (code_step), whose bench is a third as long as the model's, if it is caught there. That was not checked.
