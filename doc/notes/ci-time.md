@@ -11,7 +11,7 @@ Every deck now prints two lines at the end of its control block, which `tools/ru
     run time simulated 1.18E-05 s
     run time cpu 751.57 s
 
-The simulated time is the last point of the transient (`none` for a deck with only DC or noise analyses). The CPU time is read from `/proc` by `benches/cpu_time.sh`, because ngspice's own `rusage` gives wall time on this build. Two copies of a small RC deck pinned to one core each printed a "Total analysis time" of 19.1 s against 8.3 s of user time. Where a command bench captures ngspice's output through a pipe, the CPU line lands at the top of the log, since ngspice buffers its own output and the shell does not.
+The simulated time is the last point of the transient (`none` for a deck with only DC or noise analyses). The CPU time is read from `/proc` by `benches/cpu_time.sh`, because ngspice's own `rusage` gives wall time on this build. Two copies of a small RC deck sharing one core each printed a "Total analysis time" of 19.1 s against 8.3 s of user time. Where a command bench captures ngspice's output through a pipe, the CPU line lands at the top of the log, since ngspice buffers its own output and the shell does not.
 
 The plain decks take the lines from `benches/run_time.inc` (or `run_time_dc.inc`), which signoff inlines with `$ROOT` filled in. The command benches write them into their own decks. `make run-times RUN_NAME="..."` writes `doc/run_times.rst` from a whole run, with the simulated, CPU and wall time of every bench, corner, sample and sub-run. A log without both lines, or with a garbled one, stops the report. Logs of runs made before these lines existed can't be read, so `doc/run_times.rst` still holds the old wall-time report of 8f476f4 until the next whole run.
 
