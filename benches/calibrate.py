@@ -38,13 +38,21 @@ ROW_CHANGE = 5.8e-6
 # RUN B SCHEDULE
 # the mirror settles until SWEEP_START, then one code a step: 100 ns to settle, the rest measured
 SWEEP_START = 1.2e-6
-STEP = 300e-9
+STEP = 200e-9
 SETTLE = 100e-9
 # The ring takes a few hundred ns to settle from a step of many codes, so every code of
 # the reach is entered through the codes just below it, as in a sweep of all codes.
 LEAD_CODES = 2
 
 WORDS = {"code": 5, "count_off": 12, "count_on": 12, "status": 2}
+
+# RUN TIME
+# printed for tools/run_times.py
+RUN_TIME = f"""
+* RUN TIME
+let run_stop = time[length(time) - 1]
+echo "run time simulated $&run_stop s"
+shell sh {ROOT / 'benches/cpu_time.sh'}"""
 
 RUN_A = """
 * SUPPLIES
@@ -91,10 +99,13 @@ xtop ro_en wl_en code0 code1 code2 code3 code4 sel0 sel1 sel2 sel3 sel4 sel5 sel
 
 * Rows 3 and 9 start opposite to the pattern, so only a good write passes.
 {initial}
-.option method=gear
+* KLU solves this netlist faster than the default sparse solver. The logic's A devices make
+* ngspice cut trtol from 7 to 1, and xtrtol puts it back (note "CPU time of the benches").
+.option method=gear klu
 
 .control
 set num_threads=1
+set xtrtol=7
 save clk div_clk start busy done vdd xtop.xcolumn.xcell3.q xtop.xcolumn.xcell9.q {saved}
 stop when time = {calibrated}
 tran 0.1n {end}
@@ -117,6 +128,7 @@ meas tran q_row9 find v(xtop.xcolumn.xcell9.q) at=950n
 
 * RESULT WORDS
 {words}
+{run_time}
 .endc
 .end
 """
@@ -156,6 +168,7 @@ meas tran q_row3 find v(xtop.xcolumn.xcell3.q) at={check}
 set wr_singlescale
 set wr_vecnames
 wrdata ro.txt xtop.clk_ro
+{run_time}
 .endc
 .end
 """
@@ -211,6 +224,7 @@ def deck_a(folder, target, readback):
     body = body.replace("{schedule}", "\n".join(schedule)).replace("{host}", str(ROOT / "benches/host.inc"))
     body = body.replace("{events}", "\n".join(measures)).replace("{end}", f"{end + 50e-9:g}")
     body = body.replace("{calibrated}", f"{CALIBRATION_READ:g}")
+    body = body.replace("{run_time}", RUN_TIME)
     parts = [
         "calibration and pattern readback with the logic" if readback else "calibration to a lower target with the logic",
         *common_includes(),
@@ -262,6 +276,7 @@ def deck_b(codes):
     body = RUN_B.replace("{stops}", stops).replace("{sweep}", "\n".join(sweep))
     body = body.replace("{first}", code_pins(codes[0]))
     body = body.replace("{end}", f"{end:g}").replace("{check}", f"{end - 10e-9:g}")
+    body = body.replace("{run_time}", RUN_TIME)
     parts = [
         "deasserted ring frequency at the codes that the replay can reach",
         *common_includes(),
@@ -269,7 +284,7 @@ def deck_b(codes):
         f".include {ROOT / 'benches/host_tristate.inc'}",
         "* At the default reltol the free-running ring comes out about 0.9 % fast, enough to",
         "* move a window 0 count. Run A is already close, as the logic's events hold its steps short.",
-        ".option method=gear reltol=1e-4",
+        ".option method=gear reltol=1e-4 klu",
         body,
     ]
     return "\n".join(parts)
