@@ -3,8 +3,8 @@
 set sense_p_w   16.0
 set sense_p_l   0.5
 set sense_p_nf  4
-set sense_n_w   1.2
-set sense_n_l   2.0
+set sense_n_w   0.72
+set sense_n_l   1.0
 set sense_n_nf  1
 set nand_p_w    0.42
 set nand_n_w    0.84
@@ -149,13 +149,14 @@ proc to_rail {x y_from y_to} {
 }
 
 # SENSING INVERTER
-# The rightmost contact is sns, then supply and sns alternate leftwards.
+# sns takes the PMOS's inner contacts, so the outer ones with their long edges sit on vdd.
+# The NMOS's rightmost contact is sns.
 set sns_p {}
 set sns_n {}
-set k $sense_p_nf
+set k 0
 foreach c $c_mp {
-    if {$k % 2 == 0} {lappend sns_p $c} else {to_rail $c $y_p $y_vdd}
-    incr k -1
+    if {$k % 2 == 1} {lappend sns_p $c} else {to_rail $c $y_p $y_vdd}
+    incr k
 }
 set k $sense_n_nf
 foreach c $c_mn {
