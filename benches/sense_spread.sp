@@ -10,9 +10,10 @@ Ven en 0 {vdd}
 Vpd pd_n 0 {vdd}
 
 * RBL
-* A quasi-static fall of 1 V in 1 us gives the DC trip, since the stage has hysteresis. A
-* second run falls at the deasserted slope (75 mV/ns) and precharges 0.4 ns after the trip.
-Vfast rbl slow pwl(0 0 5n 0 13.4n -0.63 13.7n 0)
+* A quasi-static fall of 1 V in 1 us gives the DC trip. A second run falls at the deasserted
+* slope (75 mV/ns) from 5 ns and at the asserted slope (0.75 V/ns) from 20 ns, each with a
+* precharge about 0.4 ns after the trip.
+Vfast rbl slow pwl(0 0 5n 0 13.4n -0.63 13.7n 0 20n 0 21.2n -0.9 21.3n -0.9 21.6n 0)
 Vslow slow 0 pwl(0 {vdd} 40n {vdd} 1.04u {vdd - 1})
 
 * STAGES
@@ -226,6 +227,9 @@ let wlg_delay = vector(stages)
 let rbl_delay = vector(stages)
 let rise = vector(stages)
 let reset = vector(stages)
+let fast_trip = vector(stages)
+let fast_wlg = vector(stages)
+let fast_delay = vector(stages)
 
 * DC TRIP
 tran 1n 1.04u 0 1n
@@ -240,7 +244,8 @@ while k < stages
 end
 
 * DYNAMIC TRIP AND DELAY
-* wlg delay from sns at half VDD, and from rbl crossing the stage's own DC trip
+* wlg delay from sns at half VDD, and from rbl crossing the stage's own DC trip, on the
+* deasserted slope; on the asserted slope, wlg from the start of the fall and from rbl
 tran 1p 30n 0 5p
 let half = v(vdd)[0]/2
 let k = 0
@@ -259,14 +264,32 @@ while k < stages
   let rise[k] = t_high - t_low
   let reset[k] = t_fall - 13.7n
   let dyn_trip[k] = v_dyn
+  meas tran t_sns2 when v(sns$i)=$&half rise=2
+  meas tran v_dyn2 find v(rbl) at=t_sns2
+  meas tran t_wlg2 when v(wlg$i)=$&half fall=2
+  meas tran t_rbl2 when v(rbl)=$&level fall=2
+  let fast_trip[k] = v_dyn2
+  let fast_wlg[k] = t_wlg2 - 20n
+  let fast_delay[k] = t_wlg2 - t_rbl2
   let wlg_delay[k] = t_wlg - t_sns
   let rbl_delay[k] = t_wlg - t_rbl
   let k = k + 1
 end
 
 * STATISTICS
-meas tran q_stages integ i(Vdds) from=4n to=30n
+* charge per stage from vdd over the event, and from rbl down to the mean DC trip
+let vtrip = mean(dc_trip)
+meas tran t_mean when v(rbl)=$&vtrip fall=1
+meas tran q_rbl integ i(Vfast) from=4n to=$&t_mean
+let rbl_charge_fc = q_rbl/stages*1e15
+meas tran q_stages integ i(Vdds) from=4n to=19.5n
 let stage_charge_fc = -q_stages/stages*1e15
+meas tran q_fast integ i(Vdds) from=19.5n to=30n
+let asserted_charge_fc = -q_fast/stages*1e15
+let asserted_droop_v = v(vdd)[0] - mean(fast_trip)
+let asserted_trip_sigma_mv = sqrt(mean((fast_trip - mean(fast_trip))^2)*stages/(stages - 1))*1e3
+let asserted_wlg_ps = mean(fast_wlg)*1e12
+let asserted_rbl_to_wlg_ps = mean(fast_delay)*1e12
 let sns_rise_ps = mean(rise)*1e12
 let sns_reset_ps = mean(reset)*1e12
 let vsup = v(vdd)[0]
@@ -297,5 +320,11 @@ echo "rbl_to_wlg_sigma_ps = $&rbl_to_wlg_sigma_ps"
 echo "sns_rise_ps = $&sns_rise_ps"
 echo "sns_reset_ps = $&sns_reset_ps"
 echo "stage_charge_fc = $&stage_charge_fc"
+echo "rbl_charge_fc = $&rbl_charge_fc"
+echo "asserted_droop_v = $&asserted_droop_v"
+echo "asserted_trip_sigma_mv = $&asserted_trip_sigma_mv"
+echo "asserted_wlg_ps = $&asserted_wlg_ps"
+echo "asserted_rbl_to_wlg_ps = $&asserted_rbl_to_wlg_ps"
+echo "asserted_charge_fc = $&asserted_charge_fc"
 .endc
 .end
