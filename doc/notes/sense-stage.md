@@ -31,16 +31,17 @@ Before is commit 2c1d15d. After is commit f155811 for the power and trim benches
 | calibrated code | 14 | 11 |
 | power-down current (nA) | 11.55 | 12.80 |
 
-| Trim bench | Before | After |
+| Trim bench, code / f_off (MHz) / f_on (MHz) / S | Before | After |
 |---|---|---|
-| code, tt | 14 | 11 |
-| f_off, tt (MHz) | 100.30 | 101.01 |
-| f_on, tt (MHz) | 177.21 | 180.18 |
-| sensitivity, tt | 0.4340 | 0.4394 |
-| code step at the tt code (%) | 2.11 | 2.59 |
-| code, fs_hot | 9 (clean-clone CI run of 895b42e) | 6 |
+| tt | 14 / 100.30 / 177.21 / 0.4340 | 11 / 101.01 / 180.18 / 0.4394 |
+| ss_cold | 20 / 100.32 / 148.77 / 0.3257 | 16 / 100.18 / 151.30 / 0.3379 |
+| ff_hot | 10 / 99.20 / 183.18 / 0.4585 | 8 / 100.41 / 185.75 / 0.4595 |
+| sf_cold | 20 / 99.94 / 155.67 / 0.3580 | 16 / 100.10 / 158.31 / 0.3677 |
+| fs_hot | 9 / 101.36 / 182.01 / 0.4431 | 6 / 100.18 / 185.02 / 0.4586 |
 
-The drive's share falls because Q falls with the NMOS gate, and the calibration then picks a code three steps lower. The restore and the wordline driver draw a little more because the ring runs 3 MHz faster asserted. fs_hot now calibrates to code 6, still at least three codes inside the array. The power-down current rose by 1.2 nA in the drive's probe, not in the sense block's (1.97 nA against 1.93 nA).
+The before column at tt is our run of 2c1d15d, and at the other corners the clean-clone CI run of 895b42e (the same circuit), as the datasheet gives it. The after column is `signoff sim signoff/readringmonitor.toml trim --corner CORNER --samples 0` on commit f155811. The code step at the tt code is 2.59% (2.11% before).
+
+The drive's share falls because Q falls with the NMOS gate, and the calibration then picks a code three steps lower. The restore and the wordline driver draw a little more because the ring runs 3 MHz faster asserted. The codes now run from 6 (fs_hot) to 16 (ss_cold and sf_cold), still at least three codes inside the array at both ends, and the sensitivity rises slightly at every corner. The power-down current rose by 1.2 nA in the drive's probe, not in the sense block's (1.97 nA against 1.93 nA).
 
 | sense_spread, tt, two samples of 40 stages | Before | After |
 |---|---|---|
@@ -80,6 +81,6 @@ We first tried a stage whose NMOS source ran through a foot switch driven by an 
 
 ## Not run
 
-- The mismatch bench (R squared) was not run. With Q smaller at the same leg unit, x = I_cell / I_leg rises and the leg and Q terms of the equation are unchanged in kind. The trip spread is still the largest monitor term.
-- Trim was run at tt and fs_hot only. ss_cold and sf_cold, the high-code corners, were not run.
-- The sense_standard_vt fault patch applies (`git apply --check`), but the fault run itself was not made.
+- The mismatch bench (R squared) was not run. It holds code 14, which was the tt code, and the tt code is now 11. With the coefficient of Q at the earlier operating point (0.24), a trip spread of 0.44% of the droop still gives about 0.0011 of spread in S, more than the 0.0010 that the whole monitor is budgeted.
+- The readout, calibrate and model benches were not run after the change. The bitline leakage at ff_hot is unchanged at 0.1016 nA (`signoff sim signoff/readringmonitor.toml leakage --corner ff_hot`).
+- The sense_standard_vt fault patch applies (`git apply --check`), and on the schematic with the patch applied the DC trip at tt is 0.976 V below VDD, out of its band. The fault run itself was not made.
