@@ -44,12 +44,12 @@ xhost_blb_n blb drive_blb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=
 
 * WORDLINE DRIVER
 * Row 0 selected. whost opens it for the write of 0 (10 to 30 ns), the 1 us read
-* (50 to 1050 ns) and the write of 1 (1075 to 1095 ns). wlg stays low.
+* (50 to 1050 ns) and the write of 1 (1075 to 1095 ns). The ring's enable inputs stay low.
 vwhost whost 0 pwl(0 0 10n 0 10.1n {vdd} 30n {vdd} 30.1n 0 50n 0 50.1n {vdd} 1050n {vdd} 1050.1n 0 1075n 0 1075.1n {vdd} 1095n {vdd} 1095.1n 0)
 vsel0 sel0 0 {vdd}
 vsel_off sel_off 0 0
-vwlg wlg 0 0
-xdrv sel0 sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off wlg whost wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss rrm_wldrv
+vring_en ring_en 0 0
+xdrv sel0 sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off ring_en ring_en ring_en whost wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss rrm_wldrv
 * Wire estimate: wordline from driver across the row, 10 um at 0.2 fF/um.
 cwire_wl0 wl0 vss 2f
 cwire_wl1 wl1 vss 2f

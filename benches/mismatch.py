@@ -40,12 +40,38 @@ meas tran ta when v(xtop.clk_ro)=$&vth rise=1 td=1.3u
 meas tran tb when v(xtop.clk_ro)=$&vth rise=21 td=1.3u
 let f_off = 20/(tb - ta)
 
+* LOOP TIME
+* from the trip to the end of the next precharge, over five periods
+let loop_sum = 0
+let n = 0
+dowhile n lt 5
+  let tfrom = ta + n/f_off
+  meas tran t_trip when v(xtop.sns)=$&vth rise=1 td=$&tfrom
+  meas tran t_end when v(xtop.pd_n)=$&vth rise=1 td=$&t_trip
+  let loop_sum = loop_sum + t_end - t_trip
+  let n = n + 1
+end
+let t_loop = loop_sum/5
+
 * ASSERTED WINDOW
 alter vwl dc=$&vhi
 resume
 meas tran tc when v(xtop.clk_ro)=$&vth rise=1 td=1.6u
 meas tran td when v(xtop.clk_ro)=$&vth rise=41 td=1.6u
 let f_on = 40/(td - tc)
+
+* WORDLINE START
+* from the end of the precharge to wl0 at half VDD, over five periods
+let start_sum = 0
+let n = 0
+dowhile n lt 5
+  let tfrom = tc + n/f_on
+  meas tran t_pre when v(xtop.pd_n)=$&vth rise=1 td=$&tfrom
+  meas tran t_wl when v(xtop.wl0)=$&vth rise=1 td=$&t_pre
+  let start_sum = start_sum + t_wl - t_pre
+  let n = n + 1
+end
+let t_wl0 = start_sum/5
 
 * DC READ CURRENT
 * monitor off, host wordline on row 0 and bl held at VDD by the host driver
@@ -59,6 +85,8 @@ meas tran i_read avg iblh from=1.96u to=2u
 echo "f_off = $&f_off"
 echo "f_on = $&f_on"
 echo "i_read = $&i_read"
+echo "t_loop = $&t_loop"
+echo "t_wl0 = $&t_wl0"
 .endc
 .end
 """
@@ -105,7 +133,7 @@ def simulate(seed):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "run.sp"
     deck.write_text(deck_text(seed, folder))
-    return run(deck, ["f_off", "f_on", "i_read"])
+    return run(deck, ["f_off", "f_on", "i_read", "t_loop", "t_wl0"])
 
 
 def main():
@@ -114,13 +142,15 @@ def main():
     f_off = np.array([r["f_off"] for r in results])
     f_on = np.array([r["f_on"] for r in results])
     current = np.array([r["i_read"] for r in results])
+    loop = np.array([r["t_loop"] for r in results])
+    start = np.array([r["t_wl0"] for r in results])
     values = sensitivity(f_on, f_off)
     if np.unique(np.round(current, 12)).size < len(results):
         raise SystemExit("mismatch samples repeat, so the seeds did not take")
     with open(Path(os.environ["SIGNOFF_DIR"]) / "samples.csv", "w") as table:
-        table.write("seed,f_off_hz,f_on_hz,i_read_a,sensitivity\n")
-        for seed, row in zip(SEEDS, zip(f_off, f_on, current, values)):
-            table.write(f"{seed},{row[0]:.6e},{row[1]:.6e},{row[2]:.6e},{row[3]:.6f}\n")
+        table.write("seed,f_off_hz,f_on_hz,i_read_a,t_loop_s,t_wl0_s,sensitivity\n")
+        for seed, row in zip(SEEDS, zip(f_off, f_on, current, loop, start, values)):
+            table.write(f"{seed},{row[0]:.6e},{row[1]:.6e},{row[2]:.6e},{row[3]:.6e},{row[4]:.6e},{row[5]:.6f}\n")
     print(f"r_squared = {r_squared(values, current):.4f}")
     print(f"sensitivity_mean = {values.mean():.4f}")
     print(f"sensitivity_sigma = {values.std(ddof=1):.4f}")
@@ -129,6 +159,10 @@ def main():
     print(f"i_read_sigma_pct = {100 * current.std(ddof=1) / current.mean():.3f}")
     print(f"f_off_sigma_pct = {100 * f_off.std(ddof=1) / f_off.mean():.3f}")
     print(f"f_on_sigma_pct = {100 * f_on.std(ddof=1) / f_on.mean():.3f}")
+    print(f"t_loop_mean_ns = {loop.mean() * 1e9:.4f}")
+    print(f"t_loop_sigma_ps = {loop.std(ddof=1) * 1e12:.2f}")
+    print(f"t_wl0_mean_ps = {start.mean() * 1e12:.2f}")
+    print(f"t_wl0_sigma_ps = {start.std(ddof=1) * 1e12:.2f}")
 
 
 if __name__ == "__main__":

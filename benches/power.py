@@ -81,12 +81,23 @@ def main():
     text = "\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
                       ".option num_threads=1", rest])
     (folder / "power_run.sp").write_text(text)
-    figures = run(folder / "power_run.sp", ["code", "active_uw", "powerdown_na"] + names)
+    figures = run(folder / "power_run.sp", ["code", "active_uw", "powerdown_na", "f_on_mhz"] + names)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     # what the blocks do not draw is the host's bias source, which the fixture feeds from vdd
     blocks = sum(value for name, value in figures.items() if name.startswith("p_"))
     print(f"p_host_bias_uw = {figures['active_uw'] - blocks:.6g}")
+    for name, value in cycle_charges(figures, float(os.environ["SIGNOFF_VDD"])).items():
+        print(f"{name} = {value:.6g}")
+
+
+def cycle_charges(figures, vdd):
+    """Charge a block draws in one asserted cycle, in fC, from its power and the asserted ring."""
+    if not figures["f_on_mhz"] > 0:
+        raise SystemExit("the asserted window has no ring frequency")
+    scale = 1e3 / (vdd * figures["f_on_mhz"])
+    return {f"q_{name[2:-3]}_fc": value * scale for name, value in figures.items()
+            if name.startswith("p_") and name.endswith("_uw")}
 
 
 if __name__ == "__main__":

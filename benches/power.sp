@@ -35,9 +35,11 @@ meas tran i_down avg isup from=4.4u to=4.6u
 
 * RESULTS
 let active_uw = p_active*1e6
+let f_on_mhz = f_on/1e6
 let powerdown_na = i_down*1e9
 echo "code = $&code"
 echo "active_uw = $&active_uw"
+echo "f_on_mhz = $&f_on_mhz"
 echo "powerdown_na = $&powerdown_na"
 .endc
 .end

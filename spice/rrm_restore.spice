@@ -1,18 +1,20 @@
-.subckt rrm_restore sns ro_en ibias pd_n clk_ro vdd vss
+.subckt rrm_restore sns ro_en ibias pd_n clk_ro snsb vdd vss
 
 * FIRST INVERTER
-* sns falls slowly through the sensing stage's long NMOS, so this stage squares it up
-XM1P a sns vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XM1N a sns vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* sns falls slowly through the sensing stage's long NMOS, so this stage squares it up.
+* Its output is also snsb, which ends the wordline in the driver's enable gate, so the
+* NMOS is sized for that gate's 3 um PMOS as well as the latch
+XM1P snsb sns vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XM1N snsb sns vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PRECHARGE LATCH
-* p = !(a & ro_en & q): the trip sets the precharge at once, and ro_en low holds it
-* q = !(r & p), r = !(a3 & a): it ends when the timer has run out and sns has fallen,
+* p = !(snsb & ro_en & q): the trip sets the precharge at once, and ro_en low holds it
+* q = !(r & p), r = !(a3 & snsb): it ends when the timer has run out and sns has fallen,
 * so the pulse starts at the trip and no longer waits for rbl to recover from its dip
-XMSP1 p a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSP1 p snsb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSP2 p ro_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSP3 p q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMSN1 p a ns1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
+XMSN1 p snsb ns1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
 XMSN2 ns1 ro_en ns2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
 XMSN3 ns2 q vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
 XMQP1 q r vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -20,9 +22,9 @@ XMQP2 q p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 XMQN1 q r nq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMQN2 nq p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMRP1 r a3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMRP2 r a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMRP2 r snsb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMRN1 r a3 nr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMRN2 nr a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMRN2 nr snsb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PRECHARGE TIMER
 * a2 is held at vdd through the discharge and runs down from there at the set of the latch,

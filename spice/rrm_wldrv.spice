@@ -1,17 +1,25 @@
-.subckt rrm_wldrv sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 wlg whost wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss
+.subckt rrm_wldrv sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 wl_en pd_n snsb whost wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss
 
 * SHARED ENABLE
-* en_b = !(wlg | whost) drives the enable line. Each row passes en_b through a transmission
-* gate set by its static select into its own inverter, so a ring cycle toggles en_b, the 16
-* pass-gate junctions on it and the selected row, never the gates of the other rows.
+* en_b = !(whost | wl_en & pd_n & snsb) drives the enable line. The precharge's end (pd_n)
+* starts the wordline in one stage and the sensing stage's trip (snsb) ends it in two, and
+* pd_n high implies ro_en. Each row passes en_b through a transmission gate set by its static
+* select into its own inverter, so a ring cycle toggles en_b, the 16 pass-gate junctions on
+* it and the selected row, never the gates of the other rows.
 * whost is static while the ring runs. Its PMOS sits at the supply end, so en_mid stays
 * charged, and is wide, so the stack costs little on the rise of en_b that ends the wordline.
-xnor_pa en_mid whost vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* a wider PMOS would load wlg more than it gains on the enable line
-xnor_pb en_b wlg en_mid vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnor_na en_b wlg vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xen_pw en_mid whost vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the trip's edge; two fingers share one drain on the line
+xen_ps en_b snsb en_mid vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+* the precharge's start backs the trip up, and wl_en low holds the line high
+xen_pp en_b pd_n en_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen_pe en_b wl_en en_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* three-high stack, the late input pd_n at the line and the static wl_en at the rail
+xen_np en_b pd_n en_n1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xen_ns en_n1 snsb en_n2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xen_ne en_n2 wl_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * host access is static, so a minimum pull-down will do
-xnor_nb en_b whost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen_nh en_b whost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * wire estimate: enable line along 16 rows at 4 um pitch, 0.2 fF/um
 cwire_en en_b vss 13f
 

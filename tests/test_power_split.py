@@ -41,3 +41,13 @@ def test_split_measures_sum_both_supplies_of_a_block():
 def test_missing_top_fails():
     with pytest.raises(SystemExit):
         power.probed_top(".subckt other a b\n.ends\n")
+
+
+def test_cycle_charge_is_power_over_supply_and_frequency():
+    charges = power.cycle_charges({"f_on_mhz": 200.0, "p_one_uw": 36.0, "p_two_uw": 3.6, "code": 14}, 1.8)
+    assert charges == pytest.approx({"q_one_fc": 100.0, "q_two_fc": 10.0})
+
+
+def test_cycle_charge_needs_a_running_ring():
+    with pytest.raises(SystemExit):
+        power.cycle_charges({"f_on_mhz": 0.0, "p_one_uw": 36.0}, 1.8)

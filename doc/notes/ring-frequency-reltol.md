@@ -21,4 +21,8 @@ Run B now carries the released host drivers and the written row 3, and it runs a
 
 ## The trim and power decks
 
-With the latched restore, a copy of the power deck at the default reltol chose code 14 where the same deck at reltol 1e-4 read 96.5 MHz at code 16, and a 20 ps step limit agreed with 1e-4. The trim and power decks now run at reltol 1e-4, which costs them about 1.5 times the CPU. Open: after that change, `signoff sim ... trim` and `... power` at tt both chose code 14 at 100.3 MHz, while a mismatch-style deck with the same netlist and header (no mismatch, code set once at 20 ns) read 93.4 MHz at code 14 at both tolerances. We have not found what parts the two schedules. The mismatch bench runs at code 14, the trim bench's tt code.
+With the latched restore, a copy of the power deck at the default reltol chose code 14 where the same deck at reltol 1e-4 read 96.5 MHz at code 16, and a 20 ps step limit agreed with 1e-4. The trim and power decks now run at reltol 1e-4, which costs them about 1.5 times the CPU. After that change, `signoff sim ... trim` and `... power` at tt both chose code 14 at 100.3 MHz, while a mismatch-style deck with the same netlist and header (no mismatch, code set once at 20 ns) read 93.4 MHz at code 14 at both tolerances. The mismatch bench runs at code 14, the trim bench's tt code.
+
+## Decks run outside signoff
+
+The 93.4 MHz came from the deck being run by hand with `ngspice -b`, outside signoff. signoff starts every ngspice run, those of command benches included, with its own start-up file, which sets `ngbehavior=hsa` for the kit's models. Without it the same deck reads 93.4 MHz deasserted and 156.2 MHz asserted at code 14, whatever the time step (0.02 to 0.1 ns), the time at which the code is set (20 ns or 0.9 us) or the number of alter and resume steps. With that start-up file copied beside the deck it reads 100.5 and 177.2 MHz, as the trim and power benches do (scratch decks on the netlist of commit 2c1d15d at tt). The schedule of a bench does not move the ring. A deck run by hand must use signoff's start-up file.
