@@ -15,7 +15,7 @@ Vrbl rbl 0 {vdd - 0.3}
 Vrblb rblb 0 {vdd}
 xdrive pd_n 0 0 0 0 code4 ro_en ibias rbl rblb vdd 0 rrm_drive
 * the precharge timer of rrm_restore also hangs on the gate line
-xrestore 0 ro_en ibias pd_restore clk_ro vdd 0 rrm_restore
+xrestore 0 ro_en ibias pd_restore clk_ro restore_snsb vdd 0 rrm_restore
 .tran 1n 3u
 .control
 run

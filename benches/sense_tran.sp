@@ -8,7 +8,7 @@ xsense rbl en en pd_n sns wlg vdd 0 rrm_sense
 * leg mirror gate line for the restore block's precharge timer, 6 uA into ten units
 Ibias vdd ibias 6u
 Xbias ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=5 l=16 nf=10 ad=1.45 as=1.45 pd=15.8 ps=15.8
-xrestore sns en ibias pd_n clk_ro vdd 0 rrm_restore
+xrestore sns en ibias pd_n clk_ro restore_snsb vdd 0 rrm_restore
 * wordline driver input as the wlg load
 xwlg_p wlg_b wlg vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xwlg_n wlg_b wlg 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
