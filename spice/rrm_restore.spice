@@ -28,14 +28,16 @@ XMRN2 nr snsb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 
 * PRECHARGE TIMER
 * a2 is held at vdd through the discharge and runs down from there at the set of the latch,
-* through three leg units on the mirror's gate line: 1.8 uA that follows the bias, not the corner.
+* through six leg units on the mirror's gate line: 3.6 uA that follows the bias, not the corner.
 * The units conduct all the time and stay saturated from vdd down to the trip of a3, so their
 * channel charge never moves and neither a2 nor the gate line is kicked.
 XM5P a2 p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XM5S a2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=16 nf=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* 0.6 um gates on the slow node hold the threshold spread down
-XM6P a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XM6N a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* six units rather than three halve the pulse's spread from the units' own mismatch
+XM5S a2 ibias vss vss sky130_fd_pr__nfet_01v8 w=3 l=16 nf=6 ad=0.435 as=0.87 pd=3.58 ps=7.16
+* twice the gate area of the first cut: it holds the threshold spread down and doubles a2's
+* capacitance against the doubled current, so the pulse keeps its length
+XM6P a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.9 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XM6N a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.9 ad=0.174 as=0.174 pd=2.18 ps=2.18
 
 * PRECHARGE DRIVER
 * drives the 2 um precharge gate
