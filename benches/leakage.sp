@@ -19,7 +19,7 @@ Rib ibias 0 50meg
 * the precharge in rrm_drive holds rbl at VDD while the monitor is idle
 xlvlshift ro_en en_h en_hb vdd vddh 0 rrm_lvlshift
 xblsw bl blb rbl rblb en_h en_hb vdd 0 rrm_blsw
-xsense rbl wl_en ro_en pd_n sns wlg vdd 0 rrm_sense
+xsense rbl sns vdd 0 rrm_sense
 xrestore sns ro_en ibias pd_n clk_ro restore_snsb vdd 0 rrm_restore
 xdrive pd_n code0 code1 code2 code3 code4 ro_en ibias rbl rblb vdd 0 rrm_drive
 xdiv clk_ro ro_en div_clk vdd 0 rrm_div

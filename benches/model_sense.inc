@@ -5,7 +5,7 @@
 Vdd vdd 0 {vdd}
 Vrbl rbl 0 {vdd} ac 1
 Ven en 0 {vdd}
-xsense rbl en en en sns wlg vdd 0 rrm_sense
+xsense rbl sns vdd 0 rrm_sense
 xrestore sns en 0 pd_r clk_r restore_snsb vdd 0 rrm_restore
 
 .control

@@ -2,7 +2,7 @@ rrm_sense DC trip point
 Vdd vdd 0 {vdd}
 Vrbl rbl 0 {vdd}
 Ven en 0 {vdd}
-xsense rbl en en pd_n sns wlg vdd 0 rrm_sense
+xsense rbl sns vdd 0 rrm_sense
 * next stage: the restore block's input
 xrestore sns en 0 pd_n clk_ro restore_snsb vdd 0 rrm_restore
 .dc Vrbl 0 2 1m

@@ -6,20 +6,11 @@ set sense_p_nf  4
 set sense_n_w   0.72
 set sense_n_l   1.0
 set sense_n_nf  1
-set nand_p_w    0.42
-set nand_n_w    0.84
-set nor_p_w     1.0
-set nor_n_sns_w 1.0
-set nor_n_enb_w 0.5
-set logic_l     0.15
 
 # FLOORPLAN
 set gap         1.14    ;# nmos diffusion top to pmos diffusion bottom
 set track_low   0.28    ;# above the nmos diffusion
 set track_high  [expr {$gap - 0.32}]
-set logic_pitch 0.75    ;# lets a drain wire pass between two gate contacts
-set nor_pitch   1.0     ;# room for the two separate nmos of unequal width
-set group_space 0.6
 set tap_space   0.4
 
 # HELPERS
@@ -79,20 +70,6 @@ set g_mp [device rrm_sense_mp sky130_fd_pr__pfet_01v8_lvt pfetlvt \
     [list w $p_finger l $sense_p_l nf $sense_p_nf topc 0 botc 1]]
 set g_mn [device rrm_sense_mn sky130_fd_pr__nfet_01v8 nfet \
     [list w $n_finger l $sense_n_l nf $sense_n_nf topc 1 botc 0]]
-set logic_params [list l $logic_l topc 0 botc 0]
-set nor_stretch [list nf 2 min_effl [expr {$nor_pitch - 0.29}]]
-set nand_stretch [list nf 3 min_effl [expr {$logic_pitch - 0.29}]]
-set g_nor_p [device rrm_sense_nor_p sky130_fd_pr__pfet_01v8 pfet \
-    [dict merge $logic_params $nor_stretch [list w $nor_p_w]]]
-set g_nor_ns [device rrm_sense_nor_ns sky130_fd_pr__nfet_01v8 nfet \
-    [dict merge $logic_params [list nf 1 w $nor_n_sns_w]]]
-set g_nor_ne [device rrm_sense_nor_ne sky130_fd_pr__nfet_01v8 nfet \
-    [dict merge $logic_params [list nf 1 w $nor_n_enb_w]]]
-set g_nand_p [device rrm_sense_nand_p sky130_fd_pr__pfet_01v8 pfet \
-    [dict merge $logic_params $nand_stretch [list w $nand_p_w]]]
-set g_nand_n [device rrm_sense_nand_n sky130_fd_pr__nfet_01v8 nfet \
-    [dict merge $logic_params $nand_stretch [list w $nand_n_w]]]
-
 # PLACEMENT
 load rrm_sense -silent
 set y_n 0.0
@@ -103,33 +80,17 @@ set y_high [expr {$y_n + $track_high}]
 set sense_p_half [expr {$sense_p_nf * ($sense_p_l + 0.29) / 2.0 + 0.145}]
 set sense_n_half [expr {$sense_n_nf * ($sense_n_l + 0.29) / 2.0 + 0.145}]
 set sense_half [expr {max($sense_p_half, $sense_n_half)}]
-set nor_half [expr {$nor_pitch + 0.145}]
-set nand_half [expr {1.5 * $logic_pitch + 0.145}]
 
 set x_rbl 0.0
 set x_sense [expr {$x_rbl + 0.5 + $sense_half}]
-set x_nor [expr {$x_sense + $sense_half + $group_space + $nor_half}]
-set x_nand [expr {$x_nor + $nor_half + $group_space + $nand_half}]
-set nor_f0 [expr {$x_nor - $nor_pitch / 2.0}]
-set nor_f1 [expr {$x_nor + $nor_pitch / 2.0}]
-set nand_f0 [expr {$x_nand - $logic_pitch}]
-set nand_f1 $x_nand
-set nand_f2 [expr {$x_nand + $logic_pitch}]
-
 set c_mp [place rrm_sense_mp $g_mp $sense_p_nf $sense_p_l $x_sense $y_p bottom]
 set c_mn [place rrm_sense_mn $g_mn $sense_n_nf $sense_n_l $x_sense $y_n top]
-set c_nor_p [place rrm_sense_nor_p $g_nor_p 2 $logic_l $x_nor $y_p bottom]
-set c_nor_ns [place rrm_sense_nor_ns $g_nor_ns 1 $logic_l $nor_f0 $y_n top]
-set c_nor_ne [place rrm_sense_nor_ne $g_nor_ne 1 $logic_l $nor_f1 $y_n top]
-set c_nand_p [place rrm_sense_nand_p $g_nand_p 3 $logic_l $x_nand $y_p bottom]
-set c_nand_n [place rrm_sense_nand_n $g_nand_n 3 $logic_l $x_nand $y_n top]
-
-set p_max [expr {max($p_finger, $nor_p_w, $nand_p_w)}]
-set n_max [expr {max($n_finger, $nor_n_sns_w, $nor_n_enb_w, $nand_n_w)}]
+set p_max $p_finger
+set n_max $n_finger
 set y_vdd [expr {$y_p + $p_max + $tap_space}]
 set y_vss [expr {$y_n - $n_max - $tap_space}]
 set x_left [expr {$x_rbl - 0.3}]
-set x_right [expr {$x_nand + $nand_half + 0.3}]
+set x_right [expr {$x_sense + $sense_half + 0.3}]
 
 # WELL AND TAPS
 rect nwell [expr {$x_left - 0.3}] [expr {$y_p - 0.5}] [expr {$x_right + 0.3}] [expr {$y_vdd + 0.45}]
@@ -183,62 +144,13 @@ set sns_right_hi [expr {max([lindex $sns_p end], [lindex $sns_n end]) + 0.115}]
 rect met1 [expr {[lindex $sns_p 0] - 0.115}] [expr {$y_high - 0.115}] $sns_right_hi [expr {$y_high + 0.115}]
 rect met1 $sns_right_lo [expr {$y_low - 0.115}] $sns_right_hi [expr {$y_high + 0.115}]
 
-# WORDLINE GATE
-# nor pmos: wlg | sns | np | enb | vdd, nor nmos: vss | sns | wlg   wlg | enb | vss
-# nand pmos: vdd | pd_n | enb | ro_en | vdd | wl_en | enb
-# nand nmos: vss | pd_n | ne2 | ro_en | ne | wl_en | enb
-lassign $c_nor_p nor_c0 nor_c1 nor_c2
-lassign $c_nor_ns nor_vss_left nor_wlg_left
-lassign $c_nor_ne nor_wlg_right nor_vss_right
-lassign $c_nand_p nand_c0 nand_c1 nand_c2 nand_c3
-
-foreach x [list $nor_f0 $nor_f1 $nand_f0 $nand_f1 $nand_f2] {
-    rect poly [expr {$x - $logic_l / 2.0}] $y_n [expr {$x + $logic_l / 2.0}] $y_p
-}
-to_rail $nor_c2 $y_p $y_vdd
-to_rail $nand_c0 $y_p $y_vdd
-to_rail $nand_c2 $y_p $y_vdd
-to_rail $nor_vss_left $y_n $y_vss
-to_rail $nor_vss_right $y_n $y_vss
-to_rail $nand_c0 $y_n $y_vss
-
-# sns into the nor
-poly_contact $nor_f0 $y_low
-mcon_at $nor_f0 $y_low
-rect met1 [lindex $sns_n 0] [expr {$y_low - 0.115}] [expr {$nor_f0 + 0.115}] [expr {$y_low + 0.115}]
-
-# wlg
-# The two nmos drains are joined on li across the gap and rise in the middle.
-rect li [expr {$nor_wlg_left - 0.085}] [expr {$y_n - 0.15}] [expr {$nor_wlg_right + 0.085}] [expr {$y_n + 0.02}]
-mcon_at $nor_c0 [expr {$y_p + 0.065}] [expr {$y_p + 0.065 - $y_high + 0.115}]
-rect met1 [expr {$nor_c0 - 0.115}] [expr {$y_high - 0.115}] [expr {$nor_c1 + 0.115}] [expr {$y_high + 0.115}]
-mcon_at $nor_c1 [expr {$y_n - 0.065}] 0.145 [expr {$y_high - $y_n + 0.065 + 0.115}]
-
-# enb
-poly_contact $nor_f1 $y_low
-mcon_at $nor_f1 $y_low
-mcon_at $nand_c1 [expr {$y_p + 0.065}] [expr {$y_p + 0.065 - $y_low + 0.115}]
-mcon_at $nand_c3 [expr {$y_p + 0.065}] [expr {$y_p + 0.065 - $y_low + 0.115}]
-mcon_at $nand_c3 [expr {$y_n - 0.065}] 0.145 [expr {$y_low - $y_n + 0.065 + 0.115}]
-rect met1 [expr {$nor_f1 - 0.115}] [expr {$y_low - 0.115}] [expr {$nand_c3 + 0.115}] [expr {$y_low + 0.115}]
-
-# pd_n, ro_en and wl_en
-foreach x [list $nand_f0 $nand_f1 $nand_f2] {
-    poly_contact $x $y_high
-    mcon_at $x $y_high 0.145 0.285
-}
-
 # PORTS
 proc pin {name x y} {
     box values ${x}um ${y}um ${x}um ${y}um
     label $name c met1
 }
 pin rbl $x_rbl [expr {$y_rbl + 0.15}]
-pin sns [expr {($sns_right_hi + $nor_c0) / 2.0}] $y_low
-pin wlg [expr {($nor_c0 + $nor_c1) / 2.0}] $y_high
-pin pd_n $nand_f0 [expr {$y_high + 0.2}]
-pin ro_en $nand_f1 [expr {$y_high + 0.2}]
-pin wl_en $nand_f2 [expr {$y_high + 0.2}]
+pin sns [expr {($sns_right_lo + $sns_right_hi) / 2.0}] $y_low
 pin vdd [expr {($x_left + $x_right) / 2.0}] [expr {$y_vdd + 0.15}]
 pin vss [expr {($x_left + $x_right) / 2.0}] [expr {$y_vss - 0.15}]
 

@@ -9,7 +9,7 @@ xlvlshift ro_en en_h en_hb vdd vddh vss rrm_lvlshift
 xblsw bl blb rbl rblb en_h en_hb vdd vss rrm_blsw
 
 * READ RING OSCILLATOR
-xsense rbl vss ro_en pd_n sns wlg_unused vdd vss rrm_sense
+xsense rbl sns vdd vss rrm_sense
 xrestore sns ro_en ibias pd_n clk_ro snsb vdd vss rrm_restore
 xdrive pd_n code0 code1 code2 code3 code4 ro_en ibias rbl rblb vdd vss rrm_drive
 xdiv clk_ro ro_en div_clk vdd vss rrm_div
