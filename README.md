@@ -15,9 +15,9 @@ with both frequencies taken at the same leg code. The logic calibrates the leg c
  blb ----|---- rrm_blsw --- rblb (keeper in rrm_drive)                                      |
          |        |                                                                         |
  rrm_column      rbl ---> rrm_sense ---> rrm_restore ---+---> rrm_div ---> div_clk ---> rrm_ctrl
- 16 x rrm_cell6t  ^          | wlg                      |                                   |  code[4:0]
- on VCELL         |          v                          v                                   |  wl_en, sel[15:0]
- wl[15:0] <--- rrm_wldrv <-- sel[15:0], whost      rrm_drive <--- ibias, code[4:0] <--------+  ro_en
+ 16 x rrm_cell6t  ^                        | snsb, pd_n |                                   |  code[4:0]
+ on VCELL         |          +-------------+            v                                   |  wl_en, sel[15:0]
+ wl[15:0] <--- rrm_wldrv <---+ sel[15:0], whost    rrm_drive <--- ibias, code[4:0] <--------+  ro_en
                   ^                                (precharge, base leg and 5-bit legs, mirror)
                   +--- rbl is precharged and discharged by rrm_drive
 ```
@@ -26,11 +26,11 @@ with both frequencies taken at the same leg code. The logic calibrates the leg c
 |---|---|---|
 | rrm_cell6t | `spice/rrm_cell6t.spice` | 6T cell under logic rules on VCELL, cell ratio 2, 146 uA read current at tt |
 | rrm_column | `spice/rrm_column.spice` | 16 cells with the bitline wire estimate |
-| rrm_wldrv | `spice/rrm_wldrv.spice` | wl[i] = sel[i] and (wlg or whost), the enable passed to the selected row through its pass gate |
+| rrm_wldrv | `spice/rrm_wldrv.spice` | wl[i] = sel[i] and (wl_en and pd_n and snsb, or whost) in one enable gate, the enable passed to the selected row through its pass gate |
 | rrm_lvlshift | `spice/rrm_lvlshift.spice`, `layout/rrm_lvlshift.tcl` | cross-coupled thick-oxide level shifter to vddh, vmax selector and en_hb driver (drawn) |
 | rrm_blsw | `spice/rrm_blsw.spice`, `layout/rrm_blsw.tcl` | thick-oxide transmission gates between the host bitlines and rbl, rblb (drawn) |
-| rrm_sense | `spice/rrm_sense.spice`, `layout/rrm_sense.tcl` | PMOS-skewed (lvt) sensing inverter and the wordline gate, held off through the precharge (drawn) |
-| rrm_restore | `spice/rrm_restore.spice` | restoring inverter, latched precharge timed from the leg bias, loop enable, and the mirror's start-up kick |
+| rrm_sense | `spice/rrm_sense.spice`, `layout/rrm_sense.tcl` | PMOS-skewed (lvt) sensing inverter (drawn) |
+| rrm_restore | `spice/rrm_restore.spice` | restoring inverter (snsb, which also ends the wordline), latched precharge timed from the leg bias, loop enable, and the mirror's start-up kick |
 | rrm_drive | `spice/rrm_drive.spice`, `layout/rrm_drive.tcl` | precharge, MIM on rbl, base leg of 12 units, 5-bit leg array in a common-centroid row, mirror from ibias, code-step compensation, rblb keeper (drawn) |
 | rrm_div | `spice/rrm_div.spice` | single-phase divide by 2, reset by ro_en |
 | rrm_top | `spice/rrm_top.spice` | the analog top |
