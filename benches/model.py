@@ -3,6 +3,7 @@ import json
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -86,6 +87,12 @@ def main():
         replays[window] = worst_replays(ring, TARGET, window, PHASES, share)
     model_code = replay(ring, TARGET, 3, 0.5).code
 
+    # CODE SPAN WITH Q MOVED BY A QUARTER EITHER WAY
+    length = window_cycles(DEFAULT_WINDOW) * CLOCK_PERIOD
+    share = JITTER_SIGMAS * window_share(period_jitter, ring.period(trim_code), length)
+    moved = {name: worst_replays(replace(ring, q=factor * ring.q), TARGET, DEFAULT_WINDOW, PHASES, share)[0]
+             for name, factor in (("low", 0.75), ("high", 1.25))}
+
     # AGREEMENT WITH THE TRANSISTORS
     transistor_sensitivity = sensitivity(ring_figures["trim_f_on"], ring_figures["trim_f_off"])
     model_sensitivity = ring.sensitivity(trim_code)
@@ -105,6 +112,9 @@ def main():
     print(f"count_error_pct = {replays[DEFAULT_WINDOW][0].count_error_pct:.3f}")
     print(f"calibration_us = {replays[DEFAULT_WINDOW][1].time * 1e6:.3f}")
     print(f"model_code = {model_code}")
+    for name, run in moved.items():
+        print(f"code_q_{name} = {run.code}")
+        print(f"count_error_q_{name}_pct = {run.count_error_pct:.3f}")
     print(f"trim_code = {trim_code}")
     print(f"sensitivity_model = {model_sensitivity:.4f}")
     print(f"sensitivity_transistors = {transistor_sensitivity:.4f}")

@@ -26,7 +26,10 @@ run that covers it. Figures are those of the runs named in the last column.
        codes 5 (fs_hot) to 23 (ss_cold), steps of 1.1 to 3.6% on the
        extracted core (``trim`` at the five corners without samples, commit
        "rbl MIM at 4 um for power margin on the extracted core"). The model
-       bench with Q moved by 25% is not built yet (pending).
+       bench replays the default-window calibration on its fitted ring with
+       Q moved by 25% either way at every corner and prints the code and
+       count error of each (``code_q_low``, ``count_error_q_low_pct`` and
+       the ``high`` pair); they are reported, not held as a row.
    * - DR2
      - A standard PMOS sensing inverter trips 1.0 to 1.2 V below VDD, which
        triples the bitline swing and its power.
@@ -246,3 +249,72 @@ The first circuit was then reviewed as netlists, waveforms and one whole run
      - wording
      - The circuit uses a g5v0d10v5 NMOS gated from the vdd domain.
      - ``supply_seq`` at ss_cold and ff_hot.
+
+The revision after the model and the drawn core (RV10 to RV14) was reviewed
+the same way. The figures come from the runs named in each line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV10
+     - A predicted R squared of 0.88 breaks the margin rule of a 20-seed
+       set, and the spread budgets were stale at the as-built loop time.
+     - high
+     - The mismatch bench prints the loop time and wordline start spreads,
+       and ``model/budget.py`` gives the predicted R squared from the
+       spreads. The freed power went to the precharge timer (six units,
+       twice the inverter's gate area), which cut the loop spread from 45 to
+       35 ps. No point within 150 uW predicted 0.92 (note "R squared of
+       sensitivity against read current").
+     - ``mismatch`` at tt: 0.748 at 133.15 uW and 0.805 at 137.80 uW
+       (commits 05e247e and ea49dd5), row pending with its curve.
+       ``wordline_start_spread`` holds the start at 3.8 ps.
+   * - RV11
+     - The logic's power was left out of a budget that is nearly spent.
+     - high
+     - The flow bench simulates the routed logic and reads its activity
+       into the power report; the logic has rows of its own, and the
+       datasheet gives the analog figure, the logic's and their sum.
+     - ``flow``: 79.65 uW over the asserted window at 5f117f8, against the
+       project row of 60 uW, pending (note "Logic power").
+   * - RV12
+     - With clk running, idle costs microamps.
+     - high
+     - Clock gates while busy is low, and a rule of the clk pin: the host
+       may stop clk while busy is low and runs it from 3 cycles before
+       start until done.
+     - ``flow``: 3.76 uW idle with clk running and 4.91 nW with clk
+       stopped at 5f117f8. The planted case with the gate's enable tied on
+       reads 34.9 uW idle and is caught by ``logic_idle_clock_power``.
+   * - RV13
+     - Gating the clock naively breaks the start, the start flag and the
+       trial codes.
+     - high
+     - The start synchroniser stays on the free clock, the run gate opens
+       on busy or a start seen, which is held clear while busy. The search
+       registers have a gate of their own whose enable is their load
+       condition (a start seen or the end of a window), so they are never
+       stopped on a cycle where they load. That reads the plan's "never
+       gated off while busy" as "never gated off when they load", which saves
+       56 uW over the asserted window.
+     - ``logic``: 26 cases, 519 checks, no failure, among them a start after
+       2000 idle cycles, a start 3 cycles after clk restarts, a start during
+       the search and host writes to two rows; the reset test; readout at
+       tt through d_cosim.
+   * - RV14
+     - The CPU budget did not add up.
+     - medium
+     - Every deck prints its simulated and CPU time, and the run-time report
+       gives both with the wall time per bench, corner and sub-run. The
+       readout, trim, calibrate and model decks run with KLU, the readout
+       and calibrate logic runs restore trtol, and the model's table and
+       the calibrate sweep are shorter (note "CPU time of the benches").
+     - The run-time report of the clean-clone CI run (report "Run times of
+       one signoff run"). The readout run takes 12.5 CPU minutes at tt.
+

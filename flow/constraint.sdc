@@ -3,9 +3,10 @@ current_design rrm_ctrl
 # CLOCKS
 create_clock -name clk -period 40 [get_ports clk]
 
-# The trim bench's fastest asserted RO is 182.9 MHz (ff_hot), so div_clk
-# reaches 91.4 MHz; with 10% on top that is 100.6 MHz, a 9.9 ns period.
-create_clock -name div_clk -period 9.9 [get_ports div_clk]
+# The asserted RO at tt is 192.4 MHz; scaled from tt as in the last whole run,
+# the fastest corner (ff_hot) reaches about 199 MHz, so div_clk reaches about
+# 100 MHz. A 9.0 ns period holds that with more than 10% on top.
+create_clock -name div_clk -period 9.0 [get_ports div_clk]
 
 # The upper counter bits ripple, each clocked by the bit below, and carry no
 # clock. The reference domain crosses into div_clk through gate_sync and reads

@@ -4,9 +4,9 @@ module power_tb;
 
     localparam realtime CLOCK_PS = 40000.0;
     localparam realtime OFF_HALF_PS = 10000.0;   // div_clk at 50 MHz, the calibrated deasserted ring
-    // div_clk at f_on / 2 of the typical corner, 177 MHz / 2 in the landed design. It is a
+    // div_clk at f_on / 2 of the typical corner, 192.4 MHz / 2 from the trim bench. It is a
     // constant of this bench and must follow the trim bench's f_on at tt when that moves.
-    localparam realtime ON_HALF_PS = 5650.0;
+    localparam realtime ON_HALF_PS = 5198.0;
     localparam int      IDLE_CYCLES = 250;       // length of each idle record, 10 us
     localparam int      RUN_LIMIT = 600;         // cycles, above a default run
 

@@ -15,7 +15,7 @@ KIT_VERILOG = ("primitives.v", "sky130_fd_sc_hd.v")
 PHASES = ("active", "idle_clk", "idle_stopped")
 ASSERTED_CYCLES = 34        # wl_en high at window 2, the 2-cycle wait and the 32-cycle window
 IDLE_CYCLES = 250
-ON_DIVIDER_HZ = 88.5e6      # div_clk of power_tb.sv while wl_en is high
+ON_DIVIDER_HZ = 96.2e6      # div_clk of power_tb.sv while wl_en is high
 
 
 class ReportError(Exception):

@@ -66,3 +66,23 @@ The diagnosis of the third attempt's 0.05 is in the note "Loop time that followe
 ## Fifth figure: the per-row wordline buffer
 
 The wordline driver then gained an inverter in each row behind its pass gate (note "Wordline rise through the pass-gate enable"), which took the rise from 231 to 69 ps at tt and the driver's share of the power down by 3.6 uW, and the mirror gained its start-up kick, which is off while the ring runs. The clean-clone CI run of commit 8f476f4 (mismatch at tt, code 14, 20 seeds) gave R squared 0.774, with a sensitivity spread of 0.0040, a read current spread of 7.7% and an f_off spread of 0.61%. A faster wordline lets the cell conduct at its saturated current for more of the short asserted discharge, so more of its spread reaches the sensitivity. This is the best figure on the logic-rule cell within the power limit, and the row stays unmet.
+
+## Attempts on the waste-cut ring
+
+The mismatch bench now also prints, over the same 20 seeds, the spread of the loop time (from sns rising at the trip to the end of the next precharge, deasserted, averaged over five periods) and of the asserted wordline's start (from pd_n rising to wl0 at half VDD, averaged over five periods). `model/budget.py` puts the plan's equation into numbers: it takes a ring and the spreads and gives each term of the sensitivity's spread and the R squared they leave. The equation asks for 0.92 before a mismatch run. At none of the points below did the spreads known before the run give that much (0.73 for the second point, from the first point's loop spread), so each run was made to place a point on the curve of R squared against power, not in the hope of meeting the row.
+
+| Attempt | Design | R squared | S spread | Loop time spread (ps) | Wordline start spread (ps) | Active power (uW) | Equation with the run's own spreads |
+|---|---|---|---|---|---|---|---|
+| landed | clean-clone CI run of 8f476f4 | 0.774 | 0.0040 | not measured | 8.3, before the row buffer | 141.15 | 0.856 with 22 ps |
+| 6 | driver's enable gate (commit f946dda) | 0.704, 16 of 20 seeds | 0.0039 | 38.7 | 3.6 | 143.50 | 0.784 |
+| 7 | and the sensing NMOS 0.72/1, the sense block's gate removed (commit 05e247e) | 0.748 | 0.0035 | 45.4 | 3.9 | 133.15 | 0.747 |
+| 8 | and the precharge timer of six units (commit ea49dd5) | 0.805 | 0.0036 | 35.4 | 3.8 | 137.80 | 0.801 |
+
+Each R squared is `signoff sim signoff/readringmonitor.toml mismatch --corner tt` (code 14, seeds 101 to 120) and each power `... power --corner tt` on the same commit. The sixth attempt's run was stopped by the bench's 30-minute time-out with 16 seeds done, on a loaded machine, so its figure is from those 16. The read current spreads by 7.7% at every point.
+
+- The loop time is the largest of the monitor's terms at every point: 35 to 45 ps against the 22 ps that 30 restore blocks with one common bias had shown. The common bias hid the reference's share, and the timer units' own mismatch and the timer inverter's threshold set the rest. Doubling the units and the inverter's gate area took it from 45 to 35 ps for 4.6 uW.
+- The wordline start spread is now under its 5 ps budget and is held by the row `wordline_start_spread`.
+- The smaller sensing NMOS lowered Q, the calibrated code and the power, but its slower reset of sns lengthened the loop's spread, so R squared fell at the second point.
+- With the run's own spreads the equation matches the measured R squared within 0.005 at both whole points. At the last point the terms are 0.0043 for the cell, 0.0017 for the loop time, 0.00096 for Q, 0.00088 for the legs and 0.0004 for the wordline start. By the equation, the loop time at 12 ps alone gives 0.895, and with the leg and Q spreads also cut to two thirds it gives 0.937. That is about three more doublings of the timer, more area on the leg units and a sensing PMOS of about 60 um2. The timer costs about 4.6 uW a doubling, so only the next doubling (about 25 ps, near 142 uW) fits with margin under the 150 uW limit, and the equation gives it 0.852, under the 0.92 gate.
+
+The curve of R squared against active power at tt, from whole runs, is therefore 0.748 at 133.15 uW, 0.774 at 141.15 uW (landed) and 0.805 at 137.80 uW, with the latched precharge's 0.907 at about 185 uW from a scratch deck for comparison. The row stays unmet and pending with its best figure, 0.805.

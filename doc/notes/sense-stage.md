@@ -84,3 +84,7 @@ We first tried a stage whose NMOS source ran through a foot switch driven by an 
 - The mismatch bench (R squared) was not run. It holds code 14, which was the tt code, and the tt code is now 11. With the coefficient of Q at the earlier operating point (0.24), a trip spread of 0.44% of the droop still gives about 0.0011 of spread in S, more than the 0.0010 that the whole monitor is budgeted.
 - The readout, calibrate and model benches were not run after the change. The bitline leakage at ff_hot is unchanged at 0.1016 nA (`signoff sim signoff/readringmonitor.toml leakage --corner ff_hot`).
 - The sense_standard_vt fault patch applies (`git apply --check`), and on the schematic with the patch applied the DC trip at tt is 0.976 V below VDD, out of its band. The fault run itself was not made.
+
+## Wordline gate moved out
+
+After these figures the wordline gate left the cell. The wordline driver now starts the wordline from pd_n and ends it from snsb, the restore block's first inverter, in one enable gate (note "Charge of an asserted cycle"), so rrm_sense holds the sensing pair alone, with the ports rbl, sns, vdd and vss, and the cell is 37.7 um2. The sense_spread bench loads each stage with that inverter at its new size (1.26/1) and the enable gate's inputs on its output, and its delays are now to snsb at half VDD rather than to wlg. The tables above were not measured again on the new cell.

@@ -65,3 +65,7 @@ The buffer costs less than the note above expected, because the enable line no l
 - Two inverters behind the pass gate, with the shared enable inverter kept, and a shared inverter pair in front of a single row inverter were both 40 ps or more slower on at least one edge and took 15 to 55% more energy a cycle.
 
 The wordline still falls 181 ps after wlg at tt (157 ps before) and 316 ps at ss_cold (236 ps before). The extra 24 ps at tt is the likely cause of the 1 uW rise in the drive block's power, since f_on moved by only 0.3%.
+
+## Enable gate on pd_n and snsb
+
+The NOR on wlg is now the driver's own enable gate, en_b = !(whost | wl_en & pd_n & snsb), with a three-high NMOS stack (pd_n 1.5 um at the line, snsb 1.5 um, wl_en 2 um at the rail) and the 3 um PMOS on snsb in two fingers behind the 8 um PMOS on whost. The `wldrv` deck drives pd_n and snsb through the restore block's driver and first inverter. At commit f946dda it gives a rise of 75.8 ps at tt and 108.4 ps at ss_cold and 207 ps from pd_n to the wordline at half VDD at tt (`signoff sim signoff/readringmonitor.toml wldrv --corner tt,ss_cold`), against 68.7 and 99.2 ps for the NOR on wlg, whose stack is one device lower.
