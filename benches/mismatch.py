@@ -42,17 +42,7 @@ let f_off = 20/(tb - ta)
 
 * LOOP TIME
 * from the trip to the end of the next precharge, over five periods
-let loop_sum = 0
-let n = 0
-dowhile n lt 5
-  let tfrom = ta + n/f_off
-  meas tran t_trip when v(xtop.sns)=$&vth rise=1 td=$&tfrom
-  meas tran t_end when v(xtop.pd_n)=$&vth rise=1 td=$&t_trip
-  let loop_sum = loop_sum + t_end - t_trip
-  let n = n + 1
-end
-let t_loop = loop_sum/5
-
+{loop_time}
 * ASSERTED WINDOW
 alter vwl dc=$&vhi
 resume
@@ -62,17 +52,7 @@ let f_on = 40/(td - tc)
 
 * WORDLINE START
 * from the end of the precharge to wl0 at half VDD, over five periods
-let start_sum = 0
-let n = 0
-dowhile n lt 5
-  let tfrom = tc + n/f_on
-  meas tran t_pre when v(xtop.pd_n)=$&vth rise=1 td=$&tfrom
-  meas tran t_wl when v(xtop.wl0)=$&vth rise=1 td=$&t_pre
-  let start_sum = start_sum + t_wl - t_pre
-  let n = n + 1
-end
-let t_wl0 = start_sum/5
-
+{wordline_start}
 * DC READ CURRENT
 * monitor off, host wordline on row 0 and bl held at VDD by the host driver
 alter vro dc=0
@@ -95,6 +75,24 @@ shell sh {cpu_time}
 .endc
 .end
 """
+
+
+def mean_delay(name, first, frequency, source, destination):
+    """Control lines that average, over five periods from the edge at first, the delay from a
+    rising edge of source to the next rising edge of destination into the variable name."""
+    return "\n".join([
+        "let delay_sum = 0",
+        "let n = 0",
+        "dowhile n lt 5",
+        f"  let tfrom = {first} + n/{frequency}",
+        f"  meas tran t_from when v(xtop.{source})=$&vth rise=1 td=$&tfrom",
+        f"  meas tran t_to when v(xtop.{destination})=$&vth rise=1 td=$&t_from",
+        "  let delay_sum = delay_sum + t_to - t_from",
+        "  let n = n + 1",
+        "end",
+        f"let {name} = delay_sum/5",
+        "",
+    ])
 
 
 def sample_header(seed, folder):
@@ -128,7 +126,10 @@ def deck_text(seed, folder):
         f".include {ROOT / 'spice/rrm_top.spice'}",
         f".include {ROOT / 'benches/monitor_fixture.inc'}",
         ".option method=gear reltol=1e-4",
-        BODY.replace("{code_lines}", code_lines).replace("{cpu_time}", str(ROOT / "benches/cpu_time.sh")),
+        BODY.replace("{code_lines}", code_lines)
+        .replace("{loop_time}", mean_delay("t_loop", "ta", "f_off", "sns", "pd_n"))
+        .replace("{wordline_start}", mean_delay("t_wl0", "tc", "f_on", "pd_n", "wl0"))
+        .replace("{cpu_time}", str(ROOT / "benches/cpu_time.sh")),
     ]
     return "\n".join(parts)
 
