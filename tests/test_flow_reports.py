@@ -103,7 +103,7 @@ def test_missing_report_fails(tmp_path):
 
 # ACTIVITY RECORDS
 ANNOTATION = "vcd          4904\nunannotated     0\n"
-ACTIVE = "VCD info: dumpfile active.vcd opened for output.\nrecord phase=active cycles=34 div_clk_toggles=239\n"
+ACTIVE = "VCD info: dumpfile active.vcd opened for output.\nrecord phase=active cycles=34 div_clk_toggles=262\n"
 IDLE = "record phase=idle_clk cycles=250 finished=1 done=1 busy=0 ro_en=0\n"
 
 
@@ -120,7 +120,7 @@ def test_garbled_annotation_fails(text):
 
 
 def test_records_of_the_phases():
-    assert run_flow.record(ACTIVE, "active") == {"cycles": 34, "div_clk_toggles": 239}
+    assert run_flow.record(ACTIVE, "active") == {"cycles": 34, "div_clk_toggles": 262}
     assert run_flow.record(IDLE, "idle_clk")["cycles"] == 250
     assert run_flow.record(IDLE.replace("idle_clk", "idle_stopped"), "idle_stopped")["done"] == 1
 
@@ -130,8 +130,8 @@ def test_records_of_the_phases():
     (ACTIVE, "idle_clk"),
     (ACTIVE + ACTIVE, "active"),
     (ACTIVE.replace("cycles=34", "cycles=33"), "active"),
-    (ACTIVE.replace("toggles=239", "toggles=0"), "active"),
-    (ACTIVE.replace("toggles=239", "toggles=2x9"), "active"),
+    (ACTIVE.replace("toggles=262", "toggles=0"), "active"),
+    (ACTIVE.replace("toggles=262", "toggles=2x9"), "active"),
     (IDLE.replace("finished=1", "finished=0"), "idle_clk"),
     (IDLE.replace("busy=0", "busy=1"), "idle_clk"),
     (IDLE.replace(" ro_en=0", ""), "idle_clk"),
