@@ -74,3 +74,5 @@ At 5f117f8 the asserted window draws 79.7 uW against the row's 60 uW (budget 40 
 - 8 uW in the rest.
 
 The budget counted about 47 fJ a flop each cycle and left out the trees and the flops on div_clk. Further steps we see are a gate for the handshake flops (busy, done, ro_en, busy_seen), which change only at the start and at done, and a div_clk without a tree, whose wire load would then fall on rrm_div and belong in the analog figure.
+
+The asserted ring at tt then moved to 192.4 MHz (note "Charge of an asserted cycle"), so `flow/power_tb.sv` now runs div_clk at 96.2 MHz and the flow's div_clk constraint is 9.0 ns. `signoff sim signoff/readringmonitor.toml flow` at commit 8ae46f7 gives 82.2 uW over the asserted window, 3.76 uW idle with clk running and 4.90 nW with clk stopped, with no violation and 7.48 ns of setup and 0.197 ns of hold slack. The asserted row stays missed and pending.
