@@ -502,3 +502,98 @@ code step of 3.36% and a sensitivity of 0.325 (ss_rc_low) to 0.473
 behind the host writes, meets its three rows at every crossing. With these
 reruns every block row and the trim hold at every crossing, and the crossings
 leave the pending list.
+
+Rerun on the waste-cut ring
+---------------------------
+
+The sensing stage, the restore block (snsb and the six-unit timer) and the
+wordline driver's enable gate changed, so ``sense_dc``, ``mirror_start``,
+``wldrv``, ``cell`` and ``trim`` were run again at the eight crossings on
+commit 8ae46f7 (same command with ``-j 4``, drawn cells extracted).
+``blsw_ron``, ``lvlshift`` and ``leakage`` hold no changed block and were not
+rerun.
+
+.. list-table:: Rerun on the waste-cut ring
+   :header-rows: 1
+
+   * - Crossing
+     - Sense trip below VDD (V)
+     - Mirror settle (ns)
+     - Wordline rise (ps)
+     - Code
+     - Code step (%)
+     - f_on (MHz)
+     - Sensitivity
+   * - ss_hot
+     - 0.498
+     - 626
+     - 108
+     - 10
+     - 2.29
+     - 167.1
+     - 0.399
+   * - ss_cold_hi
+     - 0.697
+     - 298
+     - 74
+     - 16
+     - 1.93
+     - 185.9
+     - 0.460
+   * - ff_hot_lo
+     - 0.382
+     - 457
+     - 85
+     - 3
+     - 2.99
+     - 198.7
+     - 0.501
+   * - ff_cold_hi
+     - 0.580
+     - 263
+     - 60
+     - 11
+     - 2.64
+     - 199.6
+     - 0.494
+   * - ff_rc_high
+     - 0.457
+     - 576
+     - 67
+     - 8
+     - 2.84
+     - 198.3
+     - 0.492
+   * - ss_rc_low
+     - 0.613
+     - 538
+     - 108
+     - 14
+     - 2.03
+     - 158.5
+     - 0.375
+   * - sw_cross
+     - 0.697
+     - 298
+     - 74
+     - 16
+     - 1.94
+     - 185.2
+     - 0.457
+   * - ls_cross
+     - 0.613
+     - 392
+     - 108
+     - 16
+     - 1.65
+     - 158.3
+     - 0.365
+
+Every block row and the trim hold at every crossing, and ``cell`` meets its
+three rows at each. The smaller sensing NMOS lowered Q, so the codes moved
+down: ff_hot_lo now calibrates to code 3, exactly three codes inside the
+array, where it was 5. The droop spans 0.382 to 0.697 V over the crossings,
+1.82 to 1, a little over the 1.8 to 1 that the plan sets over the corners,
+and every crossing still calibrates inside the array. The fastest asserted
+ring is 199.6 MHz (ff_cold_hi), so div_clk reaches 99.8 MHz, inside the
+111 MHz of the flow's 9.0 ns constraint.
