@@ -29,7 +29,11 @@ run that covers it. Figures are those of the runs named in the last column.
        bench replays the default-window calibration on its fitted ring with
        Q moved by 25% either way at every corner and prints the code and
        count error of each (``code_q_low``, ``count_error_q_low_pct`` and
-       the ``high`` pair); they are reported, not held as a row.
+       the ``high`` pair); they are reported, not held as a row. In the
+       clean-clone CI run of commit 3c9f7cb the count error stays at
+       1.56% or less at every corner either way, with codes from 0 (fs_hot,
+       Q 25% low) to 23 (sf_cold, Q 25% high), so fs_hot has no code left
+       below it in that case.
    * - DR2
      - A standard PMOS sensing inverter trips 1.0 to 1.2 V below VDD, which
        triples the bitline swing and its power.

@@ -3,9 +3,8 @@ current_design rrm_ctrl
 # CLOCKS
 create_clock -name clk -period 40 [get_ports clk]
 
-# The asserted RO at tt is 192.4 MHz; scaled from tt as in the last whole run,
-# the fastest corner (ff_hot) reaches about 199 MHz, so div_clk reaches about
-# 100 MHz. A 9.0 ns period holds that with more than 10% on top.
+# The trim bench's fastest asserted RO is 201 MHz (fs_hot), so div_clk
+# reaches 100.5 MHz; a 9.0 ns period (111 MHz) holds 10.6% on top.
 create_clock -name div_clk -period 9.0 [get_ports div_clk]
 
 # The upper counter bits ripple, each clocked by the bit below, and carry no

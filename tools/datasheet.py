@@ -28,7 +28,7 @@ from readring.sensitivity import r_squared  # noqa: E402
 SCRIPT = "tools/datasheet.py"
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-SAMPLES_HEADER = ["seed", "f_off_hz", "f_on_hz", "i_read_a", "sensitivity"]
+SAMPLES_HEADER = ["seed", "f_off_hz", "f_on_hz", "i_read_a", "t_loop_s", "t_wl0_s", "sensitivity"]
 CALIBRATE_HEADER = ["target", "window", "open_s", "phase", "model_code", "model_count", "run_a_code",
                     "run_a_count", "run_a_hz", "margin_pct"]
 STATUS = re.compile(r"^(met|missed|not measured)( on the schematic)?( \(stretch\))?$")
@@ -548,8 +548,10 @@ def read_samples(run):
     if not path.is_file():
         raise Missing("the run holds no samples.csv of the mismatch bench")
     records = read_csv(path, SAMPLES_HEADER)
-    currents = np.array([number(record[3], f"i_read_a in {path}") for record in records])
-    values = np.array([number(record[4], f"sensitivity in {path}") for record in records])
+    currents = np.array([number(record[SAMPLES_HEADER.index("i_read_a")], f"i_read_a in {path}")
+                         for record in records])
+    values = np.array([number(record[SAMPLES_HEADER.index("sensitivity")], f"sensitivity in {path}")
+                       for record in records])
     try:
         fit = r_squared(values, currents)
     except InputError as error:

@@ -124,7 +124,7 @@ Run B's frequencies moved by -0.03% to -0.26% (code 16 from 103.394 to 103.124 M
 
 ## Pools
 
-- The mismatch bench ran four samples at once. It now runs two, since signoff already fills the cores. Each sample is its own process with its own seed, so the figures can't change, and the bench was not run again.
+- The mismatch bench runs four samples at once, as before. With two, its twenty runs of about 4 to 6 CPU minutes each took more than signoff's 30-minute bench time-out on a loaded machine, so the bench now has 60 minutes (`minutes = 60`). Each sample is its own process with its own seed, so the pool cannot move a figure.
 - The calibrate bench keeps two, so that run B starts while run A reads back.
 - The model bench keeps two. The second slot runs the cell and sense decks, which take under 15 s of CPU, beside the ring deck.
 
@@ -152,3 +152,16 @@ The rows and the faults are still over budget. The next levers that we see, none
 - KLU for every transient deck, for example through `[spice] options`, with each bench compared at tt. The noise deck of the model bench must keep the sparse solver.
 - The trim bench, now the largest at 15 runs of 3.6 us. Its windows of 300 ns hold 100 ns of settling and ten periods, and a window that ends before its tenth edge silently passes a zero frequency to the search, so shorter windows need a guard first.
 - The planted fault on the code bits could be aimed at a trim row (code_step), whose bench is a third as long as the model's, if it is caught there. That was not checked.
+
+## The clean-clone run
+
+The clean-clone CI run of commit 3c9f7cb (`bash .ci/run`, empty HOME, 8 cores) ended with exit 0 after 70.2 minutes. For its first 10 minutes four trim runs of the crossings, outside CI, shared the cores. The run-time report of that run (report "Run times of one signoff run") gives:
+
+| Part | Budget | Clean-clone run |
+|---|---|---|
+| whole run (min) | 45 | 70.2 |
+| rows, CPU (min) | 220 | 333 (spec part 47 minutes of wall time) |
+| faults' reruns, wall (min) | 10 | 22.2 |
+| longest single ngspice run, CPU (min) | 15 | 10.7 |
+
+The largest row benches by CPU are the mismatch bench (82.5 minutes in 20 runs), the trim bench (72.5 in 15), the calibrate bench (65.1 in 11) and the model bench (46.5 in 15). The model bench's rerun at five corners took most of the faults' 22.2 minutes. The whole run, the rows and the faults stay over budget and on the pending list.
