@@ -277,7 +277,7 @@ the same way. The figures come from the runs named in each line.
        35 ps. No point within 150 uW predicted 0.92 (note "R squared of
        sensitivity against read current").
      - ``mismatch`` at tt: 0.748 at 133.15 uW and 0.805 at 137.80 uW
-       (commits 05e247e and ea49dd5), row pending with its curve.
+       (commit ea49dd5 without and with the timer's commit 48955b1), row pending with its curve.
        ``wordline_start_spread`` holds the start at 3.8 ps.
    * - RV11
      - The logic's power was left out of a budget that is nearly spent.

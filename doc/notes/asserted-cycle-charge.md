@@ -4,7 +4,7 @@ The active power is the mean over an asserted window, so most of it is charge dr
 
 ## Charge by block
 
-Every figure is from `signoff sim signoff/readringmonitor.toml power --corner tt` and `... trim --corner tt --samples 0` on the extracted drawn cells. The columns are the landed design (commit 2c1d15d), the wordline enable gate moved into the driver (commit f946dda, with the sense block's own wordline gate held still), the smaller sensing NMOS alone (commit f155811), both together with the sense block's gate removed (commit 05e247e) and, last, the doubled precharge timer (commit ea49dd5). The host bias is a DC current and is given as its share of a cycle.
+Every figure is from `signoff sim signoff/readringmonitor.toml power --corner tt` and `... trim --corner tt --samples 0` on the extracted drawn cells. The columns are the landed design (commit 2c1d15d), the wordline enable gate moved into the driver (commit f946dda, with the sense block's own wordline gate held still), the smaller sensing NMOS alone (commit f155811), both together with the sense block's gate removed (commit ea49dd5 with the timer's commit 48955b1 reverted) and, last, the doubled precharge timer (commit ea49dd5). The host bias is a DC current and is given as its share of a cycle.
 
 | Block, tt (fC per asserted cycle) | Landed | Enable gate in the driver | Sensing NMOS 0.72/1 | Both | Both and the timer |
 |---|---|---|---|---|---|

@@ -75,7 +75,7 @@ The mismatch bench now also prints, over the same 20 seeds, the spread of the lo
 |---|---|---|---|---|---|---|---|
 | landed | clean-clone CI run of 8f476f4 | 0.774 | 0.0040 | not measured | 8.3, before the row buffer | 141.15 | 0.856 with 22 ps |
 | 6 | driver's enable gate (commit f946dda) | 0.704, 16 of 20 seeds | 0.0039 | 38.7 | 3.6 | 143.50 | 0.784 |
-| 7 | and the sensing NMOS 0.72/1, the sense block's gate removed (commit 05e247e) | 0.748 | 0.0035 | 45.4 | 3.9 | 133.15 | 0.747 |
+| 7 | and the sensing NMOS 0.72/1, the sense block's gate removed (commit ea49dd5 with the timer's commit 48955b1 reverted) | 0.748 | 0.0035 | 45.4 | 3.9 | 133.15 | 0.747 |
 | 8 | and the precharge timer of six units (commit ea49dd5) | 0.805 | 0.0036 | 35.4 | 3.8 | 137.80 | 0.801 |
 
 Each R squared is `signoff sim signoff/readringmonitor.toml mismatch --corner tt` (code 14, seeds 101 to 120) and each power `... power --corner tt` on the same commit. The sixth attempt's run was stopped by the bench's 30-minute time-out with 16 seeds done, on a loaded machine, so its figure is from those 16. The read current spreads by 7.7% at every point.
