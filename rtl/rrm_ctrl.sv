@@ -57,6 +57,8 @@ module rrm_ctrl (
     logic [2:0]  state;
     logic [1:0]  kind;
     logic [5:0]  timer;
+    logic [1:0]  timer_low;
+    logic [3:0]  timer_high;
     logic [2:0]  step;
     logic        gate;
     logic        count_run;
@@ -89,24 +91,39 @@ module rrm_ctrl (
 
     // CLOCK GATES
     // run_clk runs from a start seen until busy_seen has followed busy down, so the
-    // delayed busy clears before the gate closes. The sampled pins and the outputs
-    // stored at done have gates of their own below run_clk.
+    // delayed busy clears before the gate closes. Below it, only the two low timer
+    // bits take every cycle of a run. Every other register sits behind a gate whose
+    // enable is exactly the set of cycles in which it loads, so a gated register
+    // never misses a load. The gates below step_clk open on subsets of its enable.
     logic run_clk;
+    logic timer_clk;
+    logic step_clk;
     logic sample_clk;
     logic result_clk;
     logic run_enable;
+    logic timer_load;
+    logic step_load;
+    logic read_end;
     logic result_load;
 
     assign run_enable  = busy | busy_seen[1] | start_seen;
-    assign result_load = state == READ && timer == 6'd0 && kind == ON;
+    assign read_end    = state == READ && timer == 6'd0;
+    assign result_load = read_end && kind == ON;
+
+    // The upper timer bits load at a start, and in a run only when the low bits
+    // are 0 (a borrow or the end of a step).
+    assign timer_load = start_seen | (state != IDLE && timer_low == 2'd0);
+
+    // The sequencer and handshake load at a start, at the end of each step, in
+    // WAIT (count_run), in an unused state, and while busy_seen follows busy.
+    assign step_load = start_seen | (state != IDLE && timer == 6'd0) | state == WAIT | state > READ
+                     | busy_seen != {busy_seen[0], busy};
 
     sky130_fd_sc_hd__dlclkp_1 run_gate (.CLK(clk), .GATE(run_enable), .GCLK(run_clk));
-    sky130_fd_sc_hd__dlclkp_1 sample_gate (.CLK(run_clk), .GATE(start_seen), .GCLK(sample_clk));
-    sky130_fd_sc_hd__dlclkp_1 result_gate (.CLK(run_clk), .GATE(result_load), .GCLK(result_clk));
-
-    always_ff @(posedge run_clk or negedge rst_n)
-        if (!rst_n) busy_seen <= 2'b00;
-        else        busy_seen <= {busy_seen[0], busy};
+    sky130_fd_sc_hd__dlclkp_1 timer_gate (.CLK(run_clk), .GATE(timer_load), .GCLK(timer_clk));
+    sky130_fd_sc_hd__dlclkp_1 step_gate (.CLK(run_clk), .GATE(step_load), .GCLK(step_clk));
+    sky130_fd_sc_hd__dlclkp_1 sample_gate (.CLK(step_clk), .GATE(start_seen), .GCLK(sample_clk));
+    sky130_fd_sc_hd__dlclkp_1 result_gate (.CLK(step_clk), .GATE(result_load), .GCLK(result_clk));
 
     // WINDOW COUNTER (DIV_CLK DOMAIN)
     // The clear is a register of the reference domain, so it also empties the
@@ -248,86 +265,121 @@ module rrm_ctrl (
         end
 
     // SEQUENCER
-    // The end of each READ, and whether it leads to the asserted window.
-    logic read_end;
-    logic to_on;
+    // Whether the end of a READ leads to the asserted window.
+    logic       to_on;
+    logic [2:0] state_next;
+    logic [5:0] timer_next;
+    logic       gate_next;
+    logic       count_run_next;
+    logic       busy_next;
+    logic       done_next;
+    logic       ro_en_next;
+    logic       wl_en_next;
 
-    assign read_end = state == READ && timer == 6'd0;
-    assign to_on    = kind == OFF || kind == ZERO || (kind == SEARCH && step == 3'd0 && slow_seen_next);
+    assign to_on = kind == OFF || kind == ZERO || (kind == SEARCH && step == 3'd0 && slow_seen_next);
 
-    always_ff @(posedge run_clk or negedge rst_n) begin
+    always_comb begin
+        state_next     = state;
+        timer_next     = timer;
+        gate_next      = gate;
+        count_run_next = count_run;
+        busy_next      = busy;
+        done_next      = done;
+        ro_en_next     = ro_en;
+        wl_en_next     = wl_en;
+
+        case (state)
+            IDLE: if (start_seen) begin
+                busy_next  = 1'b1;
+                done_next  = 1'b0;
+                ro_en_next = 1'b1;
+                timer_next = SETTLE_CYCLES - 6'd1;
+                state_next = SETTLE;
+            end
+
+            SETTLE: if (timer == 6'd0) begin
+                timer_next = 6'd1;
+                state_next = WAIT;
+            end else begin
+                timer_next = timer - 6'd1;
+            end
+
+            WAIT: if (timer == 6'd0) begin
+                gate_next  = 1'b1;
+                timer_next = last_gate_cycle;
+                state_next = GATE;
+            end else begin
+                count_run_next = 1'b1;
+                timer_next     = timer - 6'd1;
+            end
+
+            GATE: if (timer == 6'd0) begin
+                gate_next  = 1'b0;
+                wl_en_next = 1'b0;
+                timer_next = 6'd1;
+                state_next = READ;
+            end else begin
+                timer_next = timer - 6'd1;
+            end
+
+            READ: if (timer != 6'd0) begin
+                timer_next = timer - 6'd1;
+            end else begin
+                // The counter has been still for two cycles here.
+                count_run_next = 1'b0;
+                timer_next     = 6'd1;
+                state_next     = WAIT;
+                if (kind == ON) begin
+                    busy_next  = 1'b0;
+                    done_next  = 1'b1;
+                    ro_en_next = 1'b0;
+                    state_next = IDLE;
+                end else if (to_on) begin
+                    wl_en_next = 1'b1;
+                end
+            end
+
+            default: state_next = IDLE;
+        endcase
+    end
+
+    assign timer = {timer_high, timer_low};
+
+    always_ff @(posedge run_clk or negedge rst_n)
+        if (!rst_n) timer_low <= 2'd0;
+        else        timer_low <= timer_next[1:0];
+
+    always_ff @(posedge timer_clk or negedge rst_n)
+        if (!rst_n) timer_high <= 4'd0;
+        else        timer_high <= timer_next[5:2];
+
+    always_ff @(posedge step_clk or negedge rst_n)
         if (!rst_n) begin
             state     <= IDLE;
-            timer     <= 6'd0;
             gate      <= 1'b0;
             count_run <= 1'b0;
             busy      <= 1'b0;
             done      <= 1'b0;
             ro_en     <= 1'b0;
             wl_en     <= 1'b0;
+            busy_seen <= 2'b00;
         end else begin
-            case (state)
-                IDLE: if (start_seen) begin
-                    busy  <= 1'b1;
-                    done  <= 1'b0;
-                    ro_en <= 1'b1;
-                    timer <= SETTLE_CYCLES - 6'd1;
-                    state <= SETTLE;
-                end
-
-                SETTLE: if (timer == 6'd0) begin
-                    timer <= 6'd1;
-                    state <= WAIT;
-                end else begin
-                    timer <= timer - 6'd1;
-                end
-
-                WAIT: if (timer == 6'd0) begin
-                    gate  <= 1'b1;
-                    timer <= last_gate_cycle;
-                    state <= GATE;
-                end else begin
-                    count_run <= 1'b1;
-                    timer     <= timer - 6'd1;
-                end
-
-                GATE: if (timer == 6'd0) begin
-                    gate  <= 1'b0;
-                    wl_en <= 1'b0;
-                    timer <= 6'd1;
-                    state <= READ;
-                end else begin
-                    timer <= timer - 6'd1;
-                end
-
-                READ: if (timer != 6'd0) begin
-                    timer <= timer - 6'd1;
-                end else begin
-                    // The counter has been still for two cycles here.
-                    count_run <= 1'b0;
-                    timer     <= 6'd1;
-                    state     <= WAIT;
-                    if (kind == ON) begin
-                        busy  <= 1'b0;
-                        done  <= 1'b1;
-                        ro_en <= 1'b0;
-                        state <= IDLE;
-                    end else if (to_on) begin
-                        wl_en <= 1'b1;
-                    end
-                end
-
-                default: state <= IDLE;
-            endcase
+            state     <= state_next;
+            gate      <= gate_next;
+            count_run <= count_run_next;
+            busy      <= busy_next;
+            done      <= done_next;
+            ro_en     <= ro_en_next;
+            wl_en     <= wl_en_next;
+            busy_seen <= {busy_seen[0], busy};
         end
-    end
 
     // SEARCH REGISTERS
     // search_clk pulses only where these registers load, at a start seen and at
     // the end of each READ, so its enable is exactly their load condition.
     logic search_clk;
 
-    sky130_fd_sc_hd__dlclkp_1 search_gate (.CLK(run_clk), .GATE(start_seen | read_end), .GCLK(search_clk));
+    sky130_fd_sc_hd__dlclkp_1 search_gate (.CLK(step_clk), .GATE(start_seen | read_end), .GCLK(search_clk));
 
     always_ff @(posedge search_clk or negedge rst_n) begin
         if (!rst_n) begin
