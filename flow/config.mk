@@ -27,7 +27,7 @@ export SETUP_SLACK_MARGIN = 0.1
 # synchroniser and the run gate, so the clk pin drives them without a tree.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -dont_use_dummy_load \
     -root_buf sky130_fd_sc_hd__clkbuf_2 -buf_list sky130_fd_sc_hd__clkbuf_2 \
-    -clk_nets {step_clk timer_clk search_clk sample_clk result_clk}
+    -clk_nets {search_clk sample_clk result_clk}
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl
 # The stock scripts drop SDC_FILE before CTS, so post_cts.tcl reads the
