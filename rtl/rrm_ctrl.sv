@@ -129,20 +129,22 @@ module rrm_ctrl (
     // The clear is a register of the reference domain, so it also empties the
     // counter when div_clk has stopped and a stale count cannot be read.
     logic        counter_clear_n;
-    logic [1:0]  gate_sync;
+    logic        gate_sync;
     logic [11:0] count_bits;
     logic        overflow;
     logic [11:0] window_count;
 
     assign counter_clear_n = rst_n & count_run;
 
+    // One synchroniser flop is enough. The gate moves twice a window, and the flop
+    // has nearly a whole div_clk period to settle before bit 0 takes it.
     always_ff @(posedge div_clk or negedge counter_clear_n)
-        if (!counter_clear_n) gate_sync <= 2'b00;
-        else                  gate_sync <= {gate_sync[0], gate};
+        if (!counter_clear_n) gate_sync <= 1'b0;
+        else                  gate_sync <= gate;
 
     always_ff @(posedge div_clk or negedge counter_clear_n)
-        if (!counter_clear_n)  count_bits[0] <= 1'b0;
-        else if (gate_sync[1]) count_bits[0] <= ~count_bits[0];
+        if (!counter_clear_n) count_bits[0] <= 1'b0;
+        else if (gate_sync)   count_bits[0] <= ~count_bits[0];
 
     // Ripple stages: each bit toggles on the fall of the bit below, so only the
     // lowest bit runs at the divider rate. The bits settle within a few stage
