@@ -92,9 +92,9 @@ module rrm_ctrl (
     // CLOCK GATES
     // run_clk runs from a start seen until busy_seen has followed busy down, so the
     // delayed busy clears before the gate closes. Below it, only the two low timer
-    // bits take every cycle of a run. Every other register sits behind a gate whose
-    // enable is exactly the set of cycles in which it loads, so a gated register
-    // never misses a load. The gates below step_clk open on subsets of its enable.
+    // bits take every cycle of a run. Every other register sits behind a gate that
+    // opens on exactly the cycles in which its group loads, so no register misses
+    // a load. The gates below step_clk open on subsets of its enable.
     logic run_clk;
     logic timer_clk;
     logic step_clk;
