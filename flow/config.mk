@@ -23,8 +23,9 @@ export SETUP_SLACK_MARGIN = 0.1
 # clock with delay buffers to match the latency behind the clock gates. At
 # 25 MHz each such buffer draws about 5 uW, more than the idle budget of the
 # logic, so the trees are built of clkbuf_2 without either, and hold is
-# repaired on the data paths instead. The free clock reaches only the start
-# synchroniser and the run gate, so the clk pin drives them without a tree.
+# repaired on the data paths instead. Only the three gated clocks with many
+# flops get a tree. clk, div_clk, run_clk, timer_clk and step_clk have few
+# sinks or pulse seldom in a run, so each is driven by its pin or gate alone.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -dont_use_dummy_load \
     -root_buf sky130_fd_sc_hd__clkbuf_2 -buf_list sky130_fd_sc_hd__clkbuf_2 \
     -clk_nets {search_clk sample_clk result_clk}
