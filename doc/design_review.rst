@@ -285,17 +285,19 @@ the same way. The figures come from the runs named in each line.
      - The flow bench simulates the routed logic and reads its activity
        into the power report; the logic has rows of its own, and the
        datasheet gives the analog figure, the logic's and their sum.
-     - ``flow``: 79.65 uW over the asserted window at 5f117f8, against the
-       project row of 60 uW, pending (note "Logic power").
+     - ``flow``: 42.36 uW over the asserted window at d769539, which meets
+       the project row of 60 uW and is 2.4 uW above the budget of 40 uW
+       (note "Logic power").
    * - RV12
      - With clk running, idle costs microamps.
      - high
      - Clock gates while busy is low, and a rule of the clk pin: the host
        may stop clk while busy is low and runs it from 3 cycles before
        start until done.
-     - ``flow``: 3.76 uW idle with clk running and 4.91 nW with clk
-       stopped at 5f117f8. The planted case with the gate's enable tied on
-       reads 34.9 uW idle and is caught by ``logic_idle_clock_power``.
+     - ``flow``: 3.76 uW idle with clk running and 5.09 nW with clk
+       stopped at d769539. The planted case with the gate's enable tied on
+       reads 8.85 uW idle on a patched copy of e0b420b and is caught by
+       ``logic_idle_clock_power``.
    * - RV13
      - Gating the clock naively breaks the start, the start flag and the
        trial codes.
@@ -306,7 +308,9 @@ the same way. The figures come from the runs named in each line.
        condition (a start seen or the end of a window), so they are never
        stopped on a cycle where they load. That reads the plan's "never
        gated off while busy" as "never gated off when they load", which saves
-       56 uW over the asserted window.
+       56 uW over the asserted window. The same reading puts the sequencer
+       and handshake on a step gate and the upper timer bits on a gate of
+       their own, so only the two low timer bits take every cycle of a run.
      - ``logic``: 26 cases, 519 checks, no failure, among them a start after
        2000 idle cycles, a start 3 cycles after clk restarts, a start during
        the search and host writes to two rows; the reset test; readout at

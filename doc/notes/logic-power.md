@@ -63,8 +63,9 @@ The runs were:
 - 5f117f8: `signoff sim signoff/readringmonitor.toml flow` at 5f117f8, which gave the same figures as `python3 flow/run_flow.py` on its tree.
 - 8ae46f7: `signoff sim signoff/readringmonitor.toml flow` at 8ae46f7, and `python3 flow/run_flow.py` on the same design at f0ee961, which gave the same figures (82.196 uW).
 - 6e01cf0, 33e575b and 1b51b79: `python3 flow/run_flow.py` on a copy of the tree of each commit.
+- d769539, the design of 1b51b79 with comments changed: `signoff sim signoff/readringmonitor.toml flow` at d769539, which gave the same figures (42.358 uW, 3.7607 uW and 5.086 nW).
 
-Every routed design of the table met the flow rows (0 violations, setup and hold slack positive at the slow and fast corners). At 1b51b79 the worst setup slack is 7.49 ns and the worst hold slack 0.196 ns.
+Every routed design of the table met the flow rows (0 violations, setup and hold slack positive at the slow and fast corners). At 1b51b79 and d769539 the worst setup slack is 7.49 ns and the worst hold slack 0.196 ns.
 
 What each step bought:
 
@@ -80,7 +81,7 @@ We also tried two changes that did not pay, each with `python3 flow/run_flow.py`
 
 Between syntheses of nearly the same logic the combinational power moves by about 2 uW, so a step worth less than that cannot be seen in one run.
 
-The planted case `tests/faults/clock_gate_enable_tied.patch` ties the run gate's enable on. On a patched copy of 5f117f8, `python3 flow/run_flow.py` gave 34.9 uW idle with clk running (85.7 uW over the asserted window, 5.04 nW with clk stopped), so the idle row catches it. With the gates of 1b51b79, the tied gate clocks only the two low timer bits and the clock pins of timer_gate and step_gate while idle. FAULT_RESULT
+The planted case `tests/faults/clock_gate_enable_tied.patch` ties the run gate's enable on. On a patched copy of 5f117f8, `python3 flow/run_flow.py` gave 34.9 uW idle with clk running (85.7 uW over the asserted window, 5.04 nW with clk stopped), so the idle row catches it. With the gates of 1b51b79, the tied gate clocks only the two low timer bits and the clock pins of timer_gate and step_gate while idle. On a patched copy of e0b420b (the same design), `python3 flow/run_flow.py` gave 8.85 uW idle with clk running (53.9 uW over the asserted window, 4.83 nW with clk stopped), so the idle row still catches it, with less margin than before.
 
 Nanoamp idle needs clk stopped. With clk running the logic draws about 3.8 uW, 2.1 uA from 1.8 V.
 
