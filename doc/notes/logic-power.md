@@ -23,9 +23,9 @@ Icarus has no model of the kit's cell, so `rtl/sim/dlclkp_model.sv` stands in fo
 - The window gate reaches the counter through one synchroniser flop on div_clk, where the architecture has two. The gate moves twice a window, and the flop has the rest of a div_clk period to settle before bit 0 samples it (7.6 ns of setup slack on that path at the slow corner and the 9.0 ns constraint). The second flop cost 4 uW over the asserted window. With one flop the last counted edge comes up to one div_clk period after the gate falls (note "Count of a slow divider").
 - The window arithmetic sees the count only in READ, so it stays still while the counter runs.
 - The stock clock tree used clkbuf_16 throughout, added dummy loads, and padded the free clock with eight delay buffers to match the latency behind the gate. Each of those buffers draws about 5 uW at 25 MHz, so the gated logic still drew 76 uW idle with clk running. The remaining trees are built of clkbuf_2, without dummy loads or insertion delay, and hold is repaired on the data paths.
-- Only search_clk, sample_clk and result_clk have a tree. The other clock nets have few sinks and are driven without one: clk from its pin (three synchroniser flops and run_gate), div_clk from its pin (gate_sync and bit 0), run_clk from run_gate (two timer flops and two gates), timer_clk and step_clk from their gates.
+- Only search_clk, sample_clk and result_clk have a tree. The other clock nets have few sinks or pulse seldom in a run, and are driven without one: clk from its pin (three synchroniser flops and run_gate), div_clk from its pin (gate_sync and bit 0), run_clk from run_gate (two timer flops and two gates), timer_clk and step_clk from their gates.
 
-The wire load of clk and div_clk is charged by whatever drives the pin, so it is not in the figures below. For div_clk that is the analog divider, rrm_div. In the routed logic of 1b51b79 the div_clk net is 8.9 fF at its pin (5.1 fF of wire and 3.4 fF of clock pins at tt), 2.8 uW at 96.2 MHz and 1.8 V. With the tree of 8ae46f7 the pin saw 6.7 fF (2.1 uW), so rrm_div carries about 0.7 uW more than before, outside the logic's figure. The wire from rrm_div to the logic's pin comes on top of both.
+The wire load of clk and div_clk is charged by whatever drives the pin, so it is not in the figures below. For div_clk that is the analog divider, rrm_div. In the routed logic of 1b51b79 the div_clk net is about 8.7 fF at its pin (5.1 fF of wire and 3.4 to 3.7 fF of clock pins at tt, from `report_net` on the routed database and its SPEF), 2.7 uW at 96.2 MHz and 1.8 V. With the tree, as routed at f0ee961, the pin saw 6.6 fF (2.1 uW), so rrm_div carries about 0.7 uW more than before, outside the logic's figure. The wire from rrm_div to the logic's pin comes on top of both.
 
 ## How the figures are made
 
@@ -87,7 +87,7 @@ Nanoamp idle needs clk stopped. With clk running the logic draws about 3.8 uW, 2
 
 ## Asserted window against its row
 
-At 1b51b79 the asserted window draws 42.4 uW against the row's 60 uW, near the budget of 40 uW. By instance, from the same record, the split is about:
+At 1b51b79 and d769539 the asserted window draws 42.4 uW against the row's 60 uW, 2.4 uW above the budget of 40 uW. By instance (`report_power -instances` on the asserted record of the routed netlist of 1b51b79), the split is about:
 
 - 20.6 uW in the counter on div_clk: 7.9 uW in bit 0, 4.0 uW in gate_sync, 1.4 uW in bit 0's enable, and 7.4 uW in the ripple stages with their inverters;
 - 13.8 uW in the sequencing on the reference clock: 3.1 uW in the start synchroniser, 2.5 uW in run_gate and the run_clk net, 4.5 uW in the six timer flops, 2.4 uW in the clock pins of timer_gate and step_gate, and 1.3 uW in the flops on step_clk;
