@@ -86,3 +86,21 @@ Each R squared is `signoff sim signoff/readringmonitor.toml mismatch --corner tt
 - With the run's own spreads the equation matches the measured R squared within 0.005 at both whole points. At the last point the terms are 0.0043 for the cell, 0.0017 for the loop time, 0.00096 for Q, 0.00088 for the legs and 0.0004 for the wordline start. By the equation, the loop time at 12 ps alone gives 0.895, and with the leg and Q spreads also cut to two thirds it gives 0.937. That is about three more doublings of the timer, more area on the leg units and a sensing PMOS of about 60 um2. The timer costs about 4.6 uW a doubling, so only the next doubling (about 25 ps, near 142 uW) fits with margin under the 150 uW limit, and the equation gives it 0.852, under the 0.92 gate.
 
 The curve of R squared against active power at tt, from whole runs, is therefore 0.748 at 133.15 uW, 0.774 at 141.15 uW (landed) and 0.805 at 137.80 uW, with the latched precharge's 0.907 at about 185 uW from a scratch deck for comparison. The row stays unmet and pending with its best figure, 0.805.
+
+## Ninth attempt: the timer's trip
+
+The loop time is the restore block's own. The bench `restore_spread` runs the block alone at tt over 40 seeds (101 to 140), with the host's 6 uA into ten reference units like those of rrm_drive and sns driven by a source, and splits the loop time at the timer's trip (a3 at half VDD). On the design of the eighth attempt it gives 32.9 ps, against the 35.4 ps of the whole ring over 20 seeds, so the sensing stage and the rest of the ring add little. The split showed where it came from:
+
+| Restore block | Loop time (ns) | Loop spread (ps) | a2 start to a3 (ps) | a3 to the end of the precharge (ps) | Restore power, 10 ns period (uW) |
+|---|---|---|---|---|---|
+| eighth attempt (commit f0ee961) | 4.216 | 32.9 | 22.1 | 28.5 | 14.06 |
+| timer trip on one wide PMOS, two inverters to the latch (commit 09da9ed) | 4.275 | 26.1 | 22.4 | 10.0 | 16.18 |
+
+Both rows are `signoff sim signoff/readringmonitor.toml restore_spread --corner tt` (on a copy of f0ee961 with the bench added, and on 09da9ed).
+
+- The balanced timer inverter (1.2/0.9 and 0.6/0.9) drove a3 up at about 2 V/ns on a2's slow ramp, and the latch's minimum NAND took a3 at its own threshold, about 30 mV of spread on 0.063 um2 of gate. That alone gave 28 ps.
+- The timer inverter is now a wide PMOS (1.5/0.6) against a weak long NMOS (0.42/1.5), so a3 turns over a PMOS threshold below VDD and the PMOS alone sets the trip. Two inverters (0.84/0.3 and 0.42/0.3, then minimum size) square a3 before the NAND.
+- Scratch copies of the block with other sizes gave 21 ps with nine timer units and a 2.25/0.6 PMOS, and 19 ps with twelve units and a 3/0.6 PMOS. The nine-unit version drew 149.87 uW at tt in the power bench (restore 36.9 uW, f_on 200.2 MHz), with no margin under the 150 uW limit, so it was dropped. A timer inverter with its trip near the NMOS threshold gave 42 ps and was also dropped.
+- At tt the ring keeps its operating point: code 10, f_on 190.4 MHz, sensitivity 0.476 (`trim --corner tt --samples 0` at 09da9ed), and the active power is 141.88 uW against 137.80 (`power --corner tt` at 09da9ed), since the restore block draws 12 fC more a cycle.
+
+Before the run, we scaled the ring's loop spread by the block's own ratio (35.4 ps times 26.1/32.9, so 28 ps). With the eighth attempt's terms above and the loop term scaled the same way (0.0017 to 0.00134), the equation gives 0.835. A straight line through the two whole points of the curve, the variance left unexplained against the loop spread squared, gives 0.843. Neither reaches the 0.92 gate. The change is landed for its own sake, since it cuts the largest of the monitor's terms by a fifth at 4 uW, and the whole CI run's mismatch bench places it on the curve.
