@@ -36,7 +36,7 @@ Xwhb2 en_hb2 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 .control
 save v(sweep) v(bl) v(rbl) v(blb) v(rblb) i(Vib) i(Vibb) i(Vistep) v(rbl2) v(vdd)
-tran 20p 9u
+tran 0.1n 9u
 let vdd_end = vecmax(v(vdd))
 
 * ON-RESISTANCE

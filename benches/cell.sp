@@ -87,7 +87,7 @@ xcap bl_ramp blb_ramp vss vss vss vss vss vss vss vss vss vss vss vss vss vss vs
 
 .control
 save v(xcol.xcell0.q) v(xcol.xcell0.qb) i(vbl_read) i(vbl_low) i(vbl_1v2) i(vbl_1v0) i(vbl_0v8) i(vbl_0v7) i(vramp) v(vdd)
-tran 20p 1120n
+tran 0.1n 1120n
 
 meas tran i_read avg i(vbl_read) from=900n to=1000n
 meas tran i_read_low avg i(vbl_low) from=900n to=1000n

@@ -23,7 +23,7 @@ Xrrblb rblb bias 0 sky130_fd_pr__res_high_po w=0.35 l=9.06
 
 .control
 save v(en) v(en_h) v(en_hb) v(vdd) v(vddh) i(Vdd) i(Vddh)
-tran 20p 15u
+tran 0.1n 15u
 let half_d = vecmax(v(vdd)) / 2
 let half_h = vecmax(v(vddh)) / 2
 

@@ -56,11 +56,13 @@ Xwhb_a2 en_hb_a2 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 Xwh_b en_h_b 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 Xwhb_b en_hb_b 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
-.option abstol=1e-15
+* Gear damps the ringing that trapezoidal steps of 1 ns leave in the bitline currents after
+* each host edge, which would otherwise read as settled current
+.option abstol=1e-15 method=gear
 .control
 save v(en_h_a1) v(en_h_a2) v(en_h_b) v(vddh_a2) v(vdd_b) i(Vih_a1) i(Vih_a2) i(Vih_b)
 + i(Vib_a1) i(Vibb_a1) i(Vib_a2) i(Vibb_a2) i(Vib_b) i(Vibb_b)
-tran 0.1n 40u
+tran 1n 40u
 
 * BITLINE CURRENT IN THE SETTLED WINDOWS BETWEEN HOST EDGES
 * The supply ramps couple a few nA into bl through the gate overlap, so they are reported apart
