@@ -31,13 +31,18 @@ TRIALS = 5
 TOLERANCE = 0.01
 
 # RUN A SCHEDULE
-CALIBRATION_READ = 5.7e-6
-READBACK_READ = 8.15e-6
-ROW_CHANGE = 5.8e-6
+# The calibration ends 3.96 us after its start at every corner and the readback 2.03 us after
+# its own, since both count clock cycles. The step limit holds while the ring is idle too, so
+# the gaps after each done are kept short.
+CALIBRATION_READ = 5.05e-6
+ROW_CHANGE = 5.1e-6
+READBACK_START = 5.2e-6
+READBACK_READ = 7.3e-6
 
 # RUN B SCHEDULE
-# the mirror settles until SWEEP_START, then one code a step: 100 ns to settle, the rest measured
-SWEEP_START = 1.2e-6
+# The ring is enabled in the operating point, so the mirror starts settled and the ring
+# runs at once. One code a step from SWEEP_START: 100 ns to settle, the rest measured.
+SWEEP_START = 100e-9
 STEP = 200e-9
 SETTLE = 100e-9
 # The ring takes a few hundred ns to settle from a step of many codes, so every code of
@@ -65,13 +70,13 @@ Vcell vcell 0 {vcell}
 .include {host}
 
 * HOST PINS
-Vrecal recal_src 0 pwl(0 {vdd} 5.8u {vdd} 5.8001u 0)
+Vrecal recal_src 0 pwl(0 {vdd} {change} {vdd} {changed} 0)
 Rrecal recal_src recal 1k
 * row 3 for its write and the calibration, row 9 for its write and the readback
 Vrow0 row0_src 0 {vdd}
-Vrow1 row1_src 0 pwl(0 {vdd} 450n {vdd} 450.1n 0 850n 0 850.1n {vdd} 5.8u {vdd} 5.8001u 0)
+Vrow1 row1_src 0 pwl(0 {vdd} 450n {vdd} 450.1n 0 850n 0 850.1n {vdd} {change} {vdd} {changed} 0)
 Vrow2 row2_src 0 0
-Vrow3 row3_src 0 pwl(0 0 450n 0 450.1n {vdd} 850n {vdd} 850.1n 0 5.8u 0 5.8001u {vdd})
+Vrow3 row3_src 0 pwl(0 0 450n 0 450.1n {vdd} 850n {vdd} 850.1n 0 {change} 0 {changed} {vdd})
 Rrow0 row0_src row0 1k
 Rrow1 row1_src row1 1k
 Rrow2 row2_src row2 1k
@@ -148,18 +153,17 @@ xhost_blb data_blb host_en blb vdd 0 host_tristate
 .control
 set num_threads=1
 save xtop.clk_ro vdd xtop.xcolumn.xcell3.q
-stop when time = 20n
 {stops}
-tran 0.1n {end}
-let vhi = v(vdd)[length(v(vdd))-1]
+let vhi = {vhi}
 
 * ENABLE ON ROW 3 AT THE FIRST CODE
+* set before the operating point, so that the mirror starts settled
 alter vro dc=$&vhi
 alter vbusy dc=$&vhi
 alter vsel0 dc=0
 alter vsel3 dc=$&vhi
 {first}
-resume
+tran 0.1n {end}
 
 * CODE SWEEP
 {sweep}
@@ -208,8 +212,8 @@ def events(readback):
 
 def deck_a(folder, target, readback):
     if readback:
-        schedule = ["* calibration from 1 us, readback from 6.01 us",
-                    ".param start_delay=1u start_width=200n start_period=5.01u"]
+        schedule = [f"* calibration from 1 us, readback from {READBACK_START * 1e6:g} us",
+                    f".param start_delay=1u start_width=200n start_period={READBACK_START - 1e-6:g}"]
     else:
         schedule = ["* calibration alone from 1 us",
                     ".param start_delay=1u start_width=200n start_period=20u"]
@@ -224,6 +228,7 @@ def deck_a(folder, target, readback):
     body = body.replace("{schedule}", "\n".join(schedule)).replace("{host}", str(ROOT / "benches/host.inc"))
     body = body.replace("{events}", "\n".join(measures)).replace("{end}", f"{end + 50e-9:g}")
     body = body.replace("{calibrated}", f"{CALIBRATION_READ:g}")
+    body = body.replace("{change}", f"{ROW_CHANGE:g}").replace("{changed}", f"{ROW_CHANGE + 100e-12:g}")
     body = body.replace("{run_time}", RUN_TIME)
     parts = [
         "calibration and pattern readback with the logic" if readback else "calibration to a lower target with the logic",
@@ -266,7 +271,7 @@ def logic_wrapper(folder):
     return path
 
 
-def deck_b(codes):
+def deck_b(codes, vdd):
     times = [SWEEP_START + index * STEP for index in range(len(codes))]
     end = SWEEP_START + len(codes) * STEP
     stops = "\n".join(f"stop when time = {time:g}" for time in times[1:])
@@ -274,7 +279,7 @@ def deck_b(codes):
     for code in codes[1:]:
         sweep += [code_pins(code), "resume"]
     body = RUN_B.replace("{stops}", stops).replace("{sweep}", "\n".join(sweep))
-    body = body.replace("{first}", code_pins(codes[0]))
+    body = body.replace("{first}", code_pins(codes[0])).replace("{vhi}", f"{vdd:g}")
     body = body.replace("{end}", f"{end:g}").replace("{check}", f"{end - 10e-9:g}")
     body = body.replace("{run_time}", RUN_TIME)
     parts = [
@@ -372,7 +377,7 @@ def main():
             searches[name] = Calibration(Path(os.environ["SIGNOFF_DIR"]).resolve() / name, runs[name][0], vdd)
         reach = sorted(set().union(*(search.reach() for search in searches.values())))
         codes = sweep_codes(reach)
-        job_b = pool.submit(simulate, "run_b", deck_b(codes), ["q_row3"])
+        job_b = pool.submit(simulate, "run_b", deck_b(codes, vdd), ["q_row3"])
         results_a = {name: job.result() for name, job in jobs.items()}
         folder_b, figures_b = job_b.result()
 
