@@ -51,6 +51,9 @@ LEAD_CODES = 2
 
 WORDS = {"code": 5, "count_off": 12, "count_on": 12, "status": 2}
 
+# One ngspice process at a time, since signoff already runs the corners side by side
+POOL = 1
+
 # RUN TIME
 # printed for tools/run_times.py
 RUN_TIME = f"""
@@ -106,17 +109,19 @@ xtop ro_en wl_en code0 code1 code2 code3 code4 sel0 sel1 sel2 sel3 sel4 sel5 sel
 {initial}
 * KLU solves this netlist faster than the default sparse solver. The logic's A devices make
 * ngspice cut trtol from 7 to 1, and xtrtol puts it back (note "CPU time of the benches").
-.option method=gear klu
+* The step limit sets the ring's error here. The trapezoidal rule at 0.15 ns puts the ring
+* closer to run B than gear at 0.1 ns did, for two thirds of the CPU.
+.option method=trap klu
 
 .control
 set num_threads=1
 set xtrtol=7
 save clk div_clk start busy done vdd xtop.xcolumn.xcell3.q xtop.xcolumn.xcell9.q {saved}
 stop when time = {calibrated}
-tran 0.1n {end}
+tran 0.15n {end}
 
 * CALIBRATION RECORD
-* written while the run is halted, so that the frequency sweep can start during the readback
+* written while the run is halted, so that with a pool of two the sweep can start during the readback
 set wr_singlescale
 set wr_vecnames
 wrdata clocks.txt clk div_clk busy code0 code1 code2 code3 code4
@@ -289,7 +294,8 @@ def deck_b(codes, vdd):
         f".include {ROOT / 'benches/host_tristate.inc'}",
         "* At the default reltol the free-running ring comes out about 0.9 % fast, enough to",
         "* move a window 0 count. Run A is already close, as the logic's events hold its steps short.",
-        ".option method=gear reltol=1e-4 klu",
+        "* At reltol 1e-4 the trapezoidal rule lands within 0.02 % of reltol 1e-5, and gear 0.17 % fast.",
+        ".option method=trap reltol=1e-4 klu",
         body,
     ]
     return "\n".join(parts)
@@ -363,7 +369,7 @@ def main():
     runs = {"run_a": (TARGET, True)}
     if low_target:
         runs["run_low"] = (LOW_TARGET, False)
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(POOL) as pool:
         jobs = {}
         for name, (target, readback) in runs.items():
             names = ["q_row3", "q_row9", *events(readback)]

@@ -50,4 +50,4 @@ def test_readback_starts_after_the_row_change(bench, monkeypatch, tmp_path):
     deck = bench.deck_a(tmp_path, bench.TARGET, True)
     assert bench.CALIBRATION_READ < bench.ROW_CHANGE < bench.READBACK_START < bench.READBACK_READ
     assert f"start_period={bench.READBACK_START - 1e-6:g}" in deck
-    assert f"tran 0.1n {bench.READBACK_READ + 50e-9:g}" in deck
+    assert f"tran 0.15n {bench.READBACK_READ + 50e-9:g}" in deck
