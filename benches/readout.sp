@@ -35,13 +35,14 @@ xtop ro_en wl_en code0 code1 code2 code3 code4 sel0 sel1 sel2 sel3 sel4 sel5 sel
 .ic v(xtop.xcolumn.xcell0.q)=0 v(xtop.xcolumn.xcell0.qb)={vcell} v(xtop.xcolumn.xcell1.q)={vcell} v(xtop.xcolumn.xcell1.qb)=0 v(xtop.xcolumn.xcell2.q)={vcell} v(xtop.xcolumn.xcell2.qb)=0 v(xtop.xcolumn.xcell3.q)={vcell} v(xtop.xcolumn.xcell3.qb)=0 v(xtop.xcolumn.xcell4.q)={vcell} v(xtop.xcolumn.xcell4.qb)=0 v(xtop.xcolumn.xcell5.q)={vcell} v(xtop.xcolumn.xcell5.qb)=0 v(xtop.xcolumn.xcell6.q)={vcell} v(xtop.xcolumn.xcell6.qb)=0 v(xtop.xcolumn.xcell7.q)={vcell} v(xtop.xcolumn.xcell7.qb)=0 v(xtop.xcolumn.xcell8.q)={vcell} v(xtop.xcolumn.xcell8.qb)=0 v(xtop.xcolumn.xcell9.q)={vcell} v(xtop.xcolumn.xcell9.qb)=0 v(xtop.xcolumn.xcell10.q)={vcell} v(xtop.xcolumn.xcell10.qb)=0 v(xtop.xcolumn.xcell11.q)={vcell} v(xtop.xcolumn.xcell11.qb)=0 v(xtop.xcolumn.xcell12.q)={vcell} v(xtop.xcolumn.xcell12.qb)=0 v(xtop.xcolumn.xcell13.q)={vcell} v(xtop.xcolumn.xcell13.qb)=0 v(xtop.xcolumn.xcell14.q)={vcell} v(xtop.xcolumn.xcell14.qb)=0 v(xtop.xcolumn.xcell15.q)={vcell} v(xtop.xcolumn.xcell15.qb)=0
 * KLU solves this netlist faster than the default sparse solver. The logic's A devices make
 * ngspice cut trtol from 7 to 1, and xtrtol puts it back, so the deck fits its CPU budget
-* (note "CPU time of the benches")
-.option method=gear klu
+* (note "CPU time of the benches"). The trapezoidal rule at a 0.15 ns step puts the ring closer
+* to a reltol 1e-4 run than gear at 0.1 ns did, for about half the CPU.
+.option method=trap klu
 
 .control
 set xtrtol=7
 save clk start done busy ro_en vdd div_clk xtop.clk_ro code0 code1 code2 code3 code4 count_off0 count_off1 count_off2 count_off3 count_off4 count_off5 count_off6 count_off7 count_off8 count_off9 count_off10 count_off11 count_on0 count_on1 count_on2 count_on3 count_on4 count_on5 count_on6 count_on7 count_on8 count_on9 count_on10 count_on11 status0 status1
-tran 0.1n 11.8u
+tran 0.15n 11.8u
 
 * DONE TIME
 let half = v(vdd)[0]/2
