@@ -125,7 +125,7 @@ Run B's frequencies moved by -0.03% to -0.26% (code 16 from 103.394 to 103.124 M
 ## Pools
 
 - The mismatch bench runs four samples at once, as before. With two, its twenty runs of about 4 to 6 CPU minutes each took more than signoff's 30-minute bench time-out on a loaded machine, so the bench now has 60 minutes (`minutes = 60`). Each sample is its own process with its own seed, so the pool cannot move a figure.
-- The calibrate bench keeps two, so that run B starts while run A reads back.
+- The calibrate bench kept two, so that run B started while run A read back. It now runs one (section "Pool" below).
 - The model bench keeps two. The second slot runs the cell and sense decks, which take under 15 s of CPU, beside the ring deck.
 
 ## Estimate of the whole run
@@ -165,3 +165,149 @@ The clean-clone CI run of commit 3c9f7cb (`bash .ci/run`, empty HOME, 8 cores) e
 | longest single ngspice run, CPU (min) | 15 | 10.7 |
 
 The largest row benches by CPU are the mismatch bench (82.5 minutes in 20 runs), the trim bench (72.5 in 15), the calibrate bench (65.1 in 11) and the model bench (46.5 in 15). The model bench's rerun at five corners took most of the faults' 22.2 minutes. The whole run, the rows and the faults stay over budget and on the pending list.
+
+## Step limits of the block decks
+
+The switch (`blsw_ron`, `blsw_ron_cross`), level shifter (`lvlshift`, `lvlshift_cross`) and cell decks ran `tran 20p`, and the supply-order deck `tran 0.1n`. ngspice takes the print step as its largest step when that is below a fiftieth of the run, so the 9 us switch run took at least 450 000 steps and the 40 us supply-order run 400 000, although their ramps last microseconds and their fastest edges 100 ps. Each figure is a slow sweep, a settled average or a crossing of a rail-to-rail edge. We raised the step to 0.1 ns in the first three decks, and to 1 ns in the supply-order deck, which now also runs with gear integration.
+
+At 1 ns with the trapezoidal rule, the supply-order deck rang after every host edge, and the windows meant for settled bitline current read up to 0.34 nA of that ringing (the row's figure went from 0.508 to 0.592 nA at ss_cold). Gear damps it, and the settled windows read the switch leakage again, 3 pA in the quiet windows where the old run read up to 0.15 nA.
+
+The switch's load figure integrates the charge of a 0.2 V step and depends on the integration by about 1%. At tt it read 39.85 fF at 20 ps, 39.49 fF at 0.1 ns and 39.68 fF at 1 ns with the trapezoidal rule, and 36.82 fF at 0.1 ns with gear, so that deck keeps the trapezoidal rule.
+
+The runs before are those of the clean-clone run of 3c9f7cb. The runs after were made at a1c61c0 (the switch deck at ss_cold and fs_hot at 03ed7b7, whose decks are the same) with `signoff sim signoff/readringmonitor.toml BENCH --corner CORNER -j 1`, at tt and at the corner where each row is tightest. CPU times are from the decks' run-time lines.
+
+| Bench, corner | CPU before (s) | CPU after (s) | Figure | Before | After |
+|---|---|---|---|---|---|
+| blsw_ron, tt | 141.7 | 25.0 | ron_kohm (limit 3) | 1.47158 | 1.4716 |
+| | | | c_rbl_ff (limit 60) | 39.850 | 39.488 |
+| blsw_ron, ss_cold | 127.5 | 27.2 | ron_kohm | 2.37702 | 2.3770 |
+| | | | c_rbl_ff | 38.492 | 38.103 |
+| blsw_ron, fs_hot | 142.9 | 35.0 | ron_kohm | 1.36292 | 1.3629 |
+| | | | c_rbl_ff | 40.137 | 39.785 |
+| blsw_ron_cross, ss_cold | 143.6 | 26.5 | ron_kohm (limit 3) | 2.46452 | 2.4645 |
+| | | | ron_max_kohm | 2.89253 | 2.8925 |
+| lvlshift, tt | 108.1 | 22.0 | flip_ns (limit 20) | 3.2006 | 3.2066 |
+| | | | static_na (limit 10) | 0.42137 | 0.42126 |
+| lvlshift, ss_cold | 111.5 | 21.0 | flip_ns | 5.0995 | 5.1046 |
+| | | | static_na | 0.30169 | 0.30196 |
+| lvlshift, ff_hot | 114.1 | 23.7 | flip_ns | 2.3440 | 2.3501 |
+| | | | static_na | 1.19354 | 1.1935 |
+| lvlshift_cross, ss_cold | 104.1 | 22.4 | flip_ns (limit 20) | 4.6156 | 4.6216 |
+| | | | static_na | 0.46762 | 0.46758 |
+| cell, tt | 171.7 | 24.8 | read_flip, write0_ok, write1_ok | 0, 1, 1 | 0, 1, 1 |
+| | | | i_read_ua | 144.360 | 144.36 |
+| | | | c_bl_ff | 18.157 | 18.147 |
+| cell, sf_cold | 157.1 | 24.3 | read_flip, write0_ok, write1_ok | 0, 1, 1 | 0, 1, 1 |
+| | | | i_read_ua | 143.674 | 143.67 |
+| | | | c_bl_ff | 17.394 | 17.384 |
+| supply_seq, ss_cold | 188.2 | 20.6 | en_h_max_v (limit 0.3) | 0.193063 | 0.19306 |
+| | | | i_bl_max_na (limit 5) | 0.508429 | 0.50814 |
+| supply_seq, ff_hot | 212.1 | 24.3 | en_h_max_v | 0.116660 | 0.116657 |
+| | | | i_bl_max_na | 0.652699 | 0.652332 |
+
+- The flip times moved by at most 0.2% and the static currents by 0.1%. The on-resistances did not move in the fifth digit.
+- The writes at sf_cold, where the access device is weakest against the pull-up, end at the rail with either step, so the cell's rows do not move. The read currents moved by less than 0.01%.
+- Every deck of these five benches now takes 20 to 35 s of CPU, against 104 to 212 s, the spread after being that of a loaded machine (the switch deck at tt took 25.0 s and 32.8 s in two runs). Their eighteen runs take about 8 CPU minutes, against 44.
+
+## Calibrate: settled sweep, shorter schedule and the trapezoidal rule
+
+Three changes took the calibrate bench at tt from 17.1 to 9.2 CPU minutes, and at ff_hot from 13.0 to 6.4.
+
+### Run B starts settled
+
+Run B enabled the ring at 20 ns and waited 1.2 us for the bias mirror before its first code. It now sets ro_en, busy, the row and the first code before the operating point, so the mirror's gate line starts at its settled value, and the sweep starts at 100 ns. We ran the run B deck of the clean-clone run of 3c9f7cb at tt by hand (`ngspice -b` with signoff's start-up file), code 10 held for 1.5 us:
+
+| Ring at code 10 (MHz), window from | 0 ns | 200 ns | 400 ns | 600 ns | 800 ns | 1200 ns |
+|---|---|---|---|---|---|---|
+| enabled at 20 ns (as before) | | 99.06 | 99.27 | 99.46 | 99.50 | 99.51 |
+| enabled in the operating point | 99.50 | 99.50 | 99.49 | 99.50 | 99.50 | 99.47 |
+
+The ring starts at once from the operating point and holds its frequency within 0.03% from the first window.
+
+### Run A stops sooner
+
+The calibration ends 3.96 us after its start and the readback 2.03 us after its own at every corner, since both count clock cycles, and the step limit holds while the ring is idle. Run A now reads the calibration at 5.05 us (was 5.7), moves the row and recal pins at 5.1 us (5.8), starts the readback at 5.2 us (6.01) and reads it at 7.3 us (8.15), so it stops at 7.35 us in place of 8.2. Run L stops at 5.1 us in place of 5.75.
+
+With both changes, at 10d2c93, `signoff sim signoff/readringmonitor.toml calibrate --corner tt -j 1` gave the same codes, counts and trial frequencies as the clean-clone run, and run B's table within 0.02% of it (code 2 at 75.468 MHz against 75.455, code 16 at 112.469 against 112.465). Run A took 350 s (412.6 before), run L 233 s (265.7) and run B 234 s over 3.1 us (348.2 s over 4.2 us).
+
+Shorter steps of run B were tried and not kept. With 150 ns steps (50 ns to settle, 100 ns measured) run B took 175 s in place of 234 s, but its table moved by up to -0.39% (code 16, entered two codes up from 14), so the codes are still settling after 50 ns.
+
+### The trapezoidal rule
+
+Run A's ring error is set by its step limit, since a longer step both saves CPU and speeds the ring. We ran run A's deck of the clean-clone run at tt by hand to 3.2 us and took the divider frequency in the first two trial windows (codes 16 and 8). Half of run B's table gives 56.23 and 46.99 MHz for them at gear and reltol 1e-4.
+
+| Run A to 3.2 us | CPU (s) | Code 16 (MHz) | Code 8 (MHz) |
+|---|---|---|---|
+| gear, 0.1 ns (as before) | 114.1 | 56.862 | 47.303 |
+| gear, 0.2 ns | 81.2 | 57.710 | 47.821 |
+| trapezoidal, 0.1 ns | 97.3 | 56.437 | 46.979 |
+| trapezoidal, 0.15 ns | 76.3 | 56.514 | 47.052 |
+| trapezoidal, 0.2 ns | 59.8 | 57.201 | 47.517 |
+
+We also ran the quiet ring of run B at code 10 from the settled start:
+
+| Run B, code 10 | Ring (MHz) | CPU for 1.5 us (s) |
+|---|---|---|
+| gear, reltol 1e-4 (as before) | 99.50 | 118.0 |
+| trapezoidal, reltol 1e-4 | 99.32 | 73.3 |
+| gear, reltol 1e-5 | 99.34 | not kept (0.4 us only) |
+| trapezoidal, reltol 1e-5 | 99.31 | not kept (0.4 us only) |
+
+- At reltol 1e-4 gear leaves the quiet ring 0.17% fast, and the trapezoidal rule 0.02%, for 38% less CPU. Run B now uses the trapezoidal rule.
+- Run A at 0.15 ns with the trapezoidal rule is 0.5% and 0.2% above run B's table at these codes, against 1.1% and 0.7% before, for two thirds of the CPU. Runs A and L now use it, with KLU and `xtrtol=7` as before.
+
+### Figures at 03ed7b7
+
+`signoff sim signoff/readringmonitor.toml calibrate --corner C -j 1`, one corner at a time, with all three changes:
+
+| Corner | CPU before (s) | CPU after (s) | code, code_model before | after | code_error before | after | pattern_errors | smallest replay margin (%) before, after |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1026.5 (A 412.6, B 348.2, L 265.7) | 549.5 (A 219.5, B 179.2, L 150.9) | 10, 10 | 11, 11 | 0 | 0 | 0, 0 | 1.280, 0.054 |
+| tt, low target | | | 3, 3 | 2, 2 | 0 | 0 | | |
+| ss_cold | 677.7 | 474.1 (A 211.9, B 262.2) | 17, 17 | 18, 18 | 0 | 0 | 0, 0 | 0.201, 0.775 |
+| ff_hot | 777.4 | 386.7 (A 252.6, B 134.1) | 8, 8 | 7, 7 | 0 | 0 | 0, 0 | 0.002, 0.733 |
+| fs_hot | 726.8 | 388.8 (A 221.5, B 167.2) | 6, 6 | 6, 7 | 0 | 1 | 0, 0 | 0.158, 0.008 |
+| sf_cold | 699.4 | 457.9 (A 300.0, B 157.9) | 18, 18 | 18, 18 | 0 | 0 | 0, 0 | 0.966, 0.953 |
+
+- Run B's table moved by -0.08% to -0.32%, and run A's trial frequencies by -0.14% to -0.87%. Run A now lies -0.42% to +1.28% from run B's table at the same code, against +0.05% to +1.71% before (ff_hot, code 16).
+- The divider's phase at each window opening moved with the frequencies, and the search took other paths (at ff_hot 16, 8, 4, 6, 7 in place of 16, 8, 12, 10, 9).
+- At fs_hot the last trial window at code 7 sits 0.008% from a count boundary. Run A, 0.2% above run B at that code, counted 17 and kept code 6, and the replay on run B counted 16 and chose 7. code_error is 1 there, at its limit of 1 and met. The clean-clone run had such a tie at ff_hot (0.002%), which fell the same way on both sides.
+- Run B swept 17 codes at ss_cold in place of 10, since run A's trials there left a wider reach, so its run B took 262 s.
+- The counts of the pattern rows stayed 16 and 25 to 32 on row 3, and 16 or 17 on row 9.
+
+### Pool
+
+The calibrate bench now runs one ngspice process at a time (`POOL = 1` in `benches/calibrate.py`), where it ran two. Signoff already runs the five corners side by side, so a pool of two could put ten processes of this bench alone on the 8 cores. Run B now starts after run A ends, not during its readback, and the chain at tt is runs A, L and B one after the other, about 9 CPU minutes. The pool cannot move a figure, since each run is its own process and run B waits for run A's calibration record in either case.
+
+## Readout with the trapezoidal rule
+
+`benches/readout.sp` now runs with the trapezoidal rule at a 0.15 ns step, as run A of the calibrate bench does. At f1dcae1, `signoff sim signoff/readringmonitor.toml readout --corner tt -j 1` gave:
+
+| Figure | Clean-clone run of 3c9f7cb | f1dcae1 |
+|---|---|---|
+| CPU of the run (s) | 642.1 | 426.4 |
+| code | 10 | 10 |
+| count_off | 64 | 64 |
+| count_on | 124 | 123 |
+| count_error_pct (limit 5) | 0 | 0 |
+| done_us (limit 12) | 9.71853 | 9.71853 |
+| sensitivity | 0.48387 | 0.47968 |
+
+The run is the only one of the readout bench, and the longest single ngspice run of the whole set, at 7.1 CPU minutes in place of 10.7.
+
+## Estimate for the calibrate, readout and block benches
+
+From the runs above, with the corners that were not run taken at the mean of those that were:
+
+| Bench | Runs | CPU before (min) | CPU after (min) | Target (min) | Longest run after (min) |
+|---|---|---|---|---|---|
+| calibrate | 11 | 65.1 | 37.6, every corner run | 40 | 5.0 (run A, sf_cold) |
+| blsw_ron and blsw_ron_cross | 6 | 14.0 | 2.9, ff_hot and sf_cold not run | 6 | 0.6 |
+| lvlshift and lvlshift_cross | 6 | 10.9 | 2.2, sf_cold and fs_hot not run | 6 | 0.4 |
+| cell | 5 | 12.6 | 2.1, ss_cold, ff_hot and fs_hot not run | 6 | 0.4 |
+| supply_seq | 2 | 6.7 | 0.7 | 4 | 0.4 |
+| readout | 1 | 10.7 | 7.1 | | 7.1 |
+| all of the above | 31 | 120.0 | 52.6 | | 7.1 |
+
+- These benches take about 67 CPU minutes less than in the clean-clone run. The wordline, sense, leakage and mirror decks (3.6 CPU minutes) were not changed.
+- The calibrate bench's run A at sf_cold took 300 s against 212 to 253 s at the other corners, on the loaded machine, so its CPU may read lower in a CI run.
