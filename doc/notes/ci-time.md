@@ -174,7 +174,7 @@ At 1 ns with the trapezoidal rule, the supply-order deck rang after every host e
 
 The switch's load figure integrates the charge of a 0.2 V step and depends on the integration by about 1%. At tt it read 39.85 fF at 20 ps, 39.49 fF at 0.1 ns and 39.68 fF at 1 ns with the trapezoidal rule, and 36.82 fF at 0.1 ns with gear, so that deck keeps the trapezoidal rule.
 
-The runs before are those of the clean-clone run of 3c9f7cb. The runs after were made at a1c61c0 (the switch deck at ss_cold and fs_hot at 03ed7b7, whose decks are the same) with `signoff sim signoff/readringmonitor.toml BENCH --corner CORNER -j 1`, at tt and at the corner where each row is tightest. CPU times are from the decks' run-time lines.
+The runs before are those of the clean-clone run of 3c9f7cb. The runs after were made at a1c61c0 (the switch deck at every corner but tt, the level shifter at sf_cold and fs_hot and the cell at ss_cold, ff_hot and fs_hot at 03ed7b7 or b209428, whose decks are the same) with `signoff sim signoff/readringmonitor.toml BENCH --corner CORNER -j 1`, at tt and at the corner where each row is tightest. CPU times are from the decks' run-time lines.
 
 | Bench, corner | CPU before (s) | CPU after (s) | Figure | Before | After |
 |---|---|---|---|---|---|
@@ -184,6 +184,10 @@ The runs before are those of the clean-clone run of 3c9f7cb. The runs after were
 | | | | c_rbl_ff | 38.492 | 38.103 |
 | blsw_ron, fs_hot | 142.9 | 35.0 | ron_kohm | 1.36292 | 1.3629 |
 | | | | c_rbl_ff | 40.137 | 39.785 |
+| blsw_ron, ff_hot | 138.3 | 31.1 | ron_kohm | 1.21086 | 1.2109 |
+| | | | c_rbl_ff | 40.038 | 39.690 |
+| blsw_ron, sf_cold | 145.5 | 30.5 | ron_kohm | 1.88289 | 1.8829 |
+| | | | c_rbl_ff | 37.851 | 37.493 |
 | blsw_ron_cross, ss_cold | 143.6 | 26.5 | ron_kohm (limit 3) | 2.46452 | 2.4645 |
 | | | | ron_max_kohm | 2.89253 | 2.8925 |
 | lvlshift, tt | 108.1 | 22.0 | flip_ns (limit 20) | 3.2006 | 3.2066 |
@@ -192,6 +196,10 @@ The runs before are those of the clean-clone run of 3c9f7cb. The runs after were
 | | | | static_na | 0.30169 | 0.30196 |
 | lvlshift, ff_hot | 114.1 | 23.7 | flip_ns | 2.3440 | 2.3501 |
 | | | | static_na | 1.19354 | 1.1935 |
+| lvlshift, sf_cold | 108.4 | 21.7 | flip_ns | 4.6053 | 4.6097 |
+| | | | static_na | 0.27223 | 0.27282 |
+| lvlshift, fs_hot | 108.2 | 23.7 | flip_ns | 2.7219 | 2.7290 |
+| | | | static_na | 0.64176 | 0.64175 |
 | lvlshift_cross, ss_cold | 104.1 | 22.4 | flip_ns (limit 20) | 4.6156 | 4.6216 |
 | | | | static_na | 0.46762 | 0.46758 |
 | cell, tt | 171.7 | 24.8 | read_flip, write0_ok, write1_ok | 0, 1, 1 | 0, 1, 1 |
@@ -200,13 +208,19 @@ The runs before are those of the clean-clone run of 3c9f7cb. The runs after were
 | cell, sf_cold | 157.1 | 24.3 | read_flip, write0_ok, write1_ok | 0, 1, 1 | 0, 1, 1 |
 | | | | i_read_ua | 143.674 | 143.67 |
 | | | | c_bl_ff | 17.394 | 17.384 |
+| cell, ss_cold | 143.0 | 29.1 | read_flip, write0_ok, write1_ok | 0, 1, 1 | 0, 1, 1 |
+| | | | i_read_ua, c_bl_ff | 92.857, 18.672 | 92.857, 18.660 |
+| cell, ff_hot | 159.7 | 27.4 | read_flip, write0_ok, write1_ok | 0, 1, 1 | 0, 1, 1 |
+| | | | i_read_ua, c_bl_ff | 195.678, 17.632 | 195.68, 17.690 |
+| cell, fs_hot | 123.1 | 28.2 | read_flip, write0_ok, write1_ok | 0, 1, 1 | 0, 1, 1 |
+| | | | i_read_ua, c_bl_ff | 135.753, 18.879 | 135.75, 18.866 |
 | supply_seq, ss_cold | 188.2 | 20.6 | en_h_max_v (limit 0.3) | 0.193063 | 0.19306 |
 | | | | i_bl_max_na (limit 5) | 0.508429 | 0.50814 |
 | supply_seq, ff_hot | 212.1 | 24.3 | en_h_max_v | 0.116660 | 0.116657 |
 | | | | i_bl_max_na | 0.652699 | 0.652332 |
 
-- The flip times moved by at most 0.2% and the static currents by 0.1%. The on-resistances did not move in the fifth digit.
-- The writes at sf_cold, where the access device is weakest against the pull-up, end at the rail with either step, so the cell's rows do not move. The read currents moved by less than 0.01%.
+- The flip times and the static currents moved by at most 0.3%. The on-resistances did not move in the fifth digit, and the switch's load moved by -0.9% to -1.1%.
+- The writes at sf_cold, where the access device is weakest against the pull-up, end at the rail with either step, so the cell's rows do not move. The read currents moved by less than 0.01%, and the bitline capacitance by at most 0.4%.
 - Every deck of these five benches now takes 20 to 35 s of CPU, against 104 to 212 s, the spread after being that of a loaded machine (the switch deck at tt took 25.0 s and 32.8 s in two runs). Their eighteen runs take about 8 CPU minutes, against 44.
 
 ## Calibrate: settled sweep, shorter schedule and the trapezoidal rule
@@ -297,17 +311,17 @@ The run is the only one of the readout bench, and the longest single ngspice run
 
 ## Estimate for the calibrate, readout and block benches
 
-From the runs above, with the corners that were not run taken at the mean of those that were:
+From the runs above, every corner of each bench run once:
 
 | Bench | Runs | CPU before (min) | CPU after (min) | Target (min) | Longest run after (min) |
 |---|---|---|---|---|---|
-| calibrate | 11 | 65.1 | 37.6, every corner run | 40 | 5.0 (run A, sf_cold) |
-| blsw_ron and blsw_ron_cross | 6 | 14.0 | 2.9, ff_hot and sf_cold not run | 6 | 0.6 |
-| lvlshift and lvlshift_cross | 6 | 10.9 | 2.2, sf_cold and fs_hot not run | 6 | 0.4 |
-| cell | 5 | 12.6 | 2.1, ss_cold, ff_hot and fs_hot not run | 6 | 0.4 |
+| calibrate | 11 | 65.1 | 37.6 | 40 | 5.0 (run A, sf_cold) |
+| blsw_ron and blsw_ron_cross | 6 | 14.0 | 3.1 | 6 | 0.6 |
+| lvlshift and lvlshift_cross | 6 | 10.9 | 2.2 | 6 | 0.4 |
+| cell | 5 | 12.6 | 2.2 | 6 | 0.5 |
 | supply_seq | 2 | 6.7 | 0.7 | 4 | 0.4 |
 | readout | 1 | 10.7 | 7.1 | | 7.1 |
-| all of the above | 31 | 120.0 | 52.6 | | 7.1 |
+| all of the above | 31 | 120.0 | 52.9 | | 7.1 |
 
 - These benches take about 67 CPU minutes less than in the clean-clone run. The wordline, sense, leakage and mirror decks (3.6 CPU minutes) were not changed.
 - The calibrate bench's run A at sf_cold took 300 s against 212 to 253 s at the other corners, on the loaded machine, so its CPU may read lower in a CI run.
