@@ -36,7 +36,7 @@ xtop ro_en wl_en code0 code1 code2 code3 code4 sel0 sel1 sel2 sel3 sel4 sel5 sel
 * KLU solves this netlist faster than the default sparse solver. The logic's A devices make
 * ngspice cut trtol from 7 to 1, and xtrtol puts it back, so the deck fits its CPU budget
 * (note "CPU time of the benches"). The trapezoidal rule at a 0.15 ns step puts the ring closer
-* to a reltol 1e-4 run than gear at 0.1 ns did, for about half the CPU.
+* to a reltol 1e-4 run than gear at 0.1 ns did, for two thirds of the CPU.
 .option method=trap klu
 
 .control

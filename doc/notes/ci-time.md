@@ -236,7 +236,7 @@ Run B enabled the ring at 20 ns and waited 1.2 us for the bias mirror before its
 | enabled at 20 ns (as before) | | 99.06 | 99.27 | 99.46 | 99.50 | 99.51 |
 | enabled in the operating point | 99.50 | 99.50 | 99.49 | 99.50 | 99.50 | 99.47 |
 
-The ring starts at once from the operating point and holds its frequency within 0.03% from the first window.
+The ring starts at once from the operating point and holds its frequency within 0.04% from the first window.
 
 ### Run A stops sooner
 
@@ -268,7 +268,7 @@ We also ran the quiet ring of run B at code 10 from the settled start:
 | trapezoidal, reltol 1e-5 | 99.31 | not kept (0.4 us only) |
 
 - At reltol 1e-4 gear leaves the quiet ring 0.17% fast, and the trapezoidal rule 0.02%, for 38% less CPU. Run B now uses the trapezoidal rule.
-- Run A at 0.15 ns with the trapezoidal rule is 0.5% and 0.2% above run B's table at these codes, against 1.1% and 0.7% before, for two thirds of the CPU. Runs A and L now use it, with KLU and `xtrtol=7` as before.
+- Run A at 0.15 ns with the trapezoidal rule is 0.5% and 0.1% above that table of run B, against 1.1% and 0.7% before, for two thirds of the CPU. Runs A and L now use it, with KLU and `xtrtol=7` as before.
 
 ### Figures at 03ed7b7
 
@@ -307,7 +307,7 @@ The calibrate bench now runs one ngspice process at a time (`POOL = 1` in `bench
 | done_us (limit 12) | 9.71853 | 9.71853 |
 | sensitivity | 0.48387 | 0.47968 |
 
-The run is the only one of the readout bench, and the longest single ngspice run of the whole set, at 7.1 CPU minutes in place of 10.7.
+The run is the only one of the readout bench, and still the longest single ngspice run of the benches in this section and the two above, at 7.1 CPU minutes in place of 10.7.
 
 ## Estimate for the calibrate, readout and block benches
 
