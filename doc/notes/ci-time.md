@@ -307,7 +307,7 @@ The calibrate bench now runs one ngspice process at a time (`POOL = 1` in `bench
 | done_us (limit 12) | 9.71853 | 9.71853 |
 | sensitivity | 0.48387 | 0.47968 |
 
-The run is the only one of the readout bench, and still the longest single ngspice run of the benches in this section and the two above, at 7.1 CPU minutes in place of 10.7.
+The readout bench has this one run, at 7.1 CPU minutes in place of 10.7, and it remains the longest single ngspice run among the benches of these sections.
 
 ## Estimate for the calibrate, readout and block benches
 
