@@ -56,7 +56,7 @@ xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl1
 
 .control
 save v(wl0) v(wl1) v(wl8) v(wl15) v(pd_n) v(snsb) v(vdd)
-tran 2p 40n
+tran 5p 40n
 
 meas tran vdd_now find v(vdd) at=1n
 let v10 = 0.1 * vdd_now
