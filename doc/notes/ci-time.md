@@ -309,9 +309,21 @@ The calibrate bench now runs one ngspice process at a time (`POOL = 1` in `bench
 
 The readout bench has this one run, at 7.1 CPU minutes in place of 10.7, and it remains the longest single ngspice run among the benches of these sections.
 
+## Wordline driver
+
+`benches/wldrv.sp` ran 40 ns at a 2 ps step and now runs at 5 ps, which still puts about 15 points on the 10 to 90% rise of the wordline. At 62136e6, `signoff sim signoff/readringmonitor.toml wldrv --corner C -j 1` gave:
+
+| Corner | CPU before (s) | CPU after (s) | wl_rise_ps (limit 150), before, after | wl_unsel_mv (limit 50), before, after |
+|---|---|---|---|---|
+| tt | 26.6 | 14.6 | 75.75, 75.82 | 0.00079, 0.00072 |
+| ss_cold | 31.2 | 13.2 | 108.36, 108.46 | 0.00039, 0.00039 |
+| fs_hot | 30.8 | 13.0 | 69.12, 69.24 | 0.0146, 0.0197 |
+
+The rise moved by 0.1%. The highest unselected wordline is a few microvolts of coupling, whose peak depends on the step, and stays four decades under its limit. ff_hot and sf_cold were not run.
+
 ## Estimate for the calibrate, readout and block benches
 
-From the runs above, every corner of each bench run once:
+From the runs above, every corner of each bench run once except where the table says otherwise:
 
 | Bench | Runs | CPU before (min) | CPU after (min) | Target (min) | Longest run after (min) |
 |---|---|---|---|---|---|
@@ -321,7 +333,8 @@ From the runs above, every corner of each bench run once:
 | cell | 5 | 12.6 | 2.2 | 6 | 0.5 |
 | supply_seq | 2 | 6.7 | 0.7 | 4 | 0.4 |
 | readout | 1 | 10.7 | 7.1 | | 7.1 |
-| all of the above | 31 | 120.0 | 52.9 | | 7.1 |
+| wldrv | 5 | 2.4 | 1.1, ff_hot and sf_cold taken at 13.6 s | | 0.2 |
+| all of the above | 36 | 122.4 | 54.0 | | 7.1 |
 
-- These benches take about 67 CPU minutes less than in the clean-clone run. The wordline, sense, leakage and mirror decks (3.6 CPU minutes) were not changed.
+- These benches take about 68 CPU minutes less than in the clean-clone run. The sense, leakage and mirror decks (1.2 CPU minutes) were not changed.
 - The calibrate bench's run A at sf_cold took 300 s against 212 to 253 s at the other corners, on the loaded machine, so its CPU may read lower in a CI run.
