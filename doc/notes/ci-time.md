@@ -336,5 +336,5 @@ From the runs above, every corner of each bench run once except where the table 
 | wldrv | 5 | 2.4 | 1.1, ff_hot and sf_cold taken at 13.6 s | | 0.2 |
 | all of the above | 36 | 122.4 | 54.0 | | 7.1 |
 
-- These benches take about 68 CPU minutes less than in the clean-clone run. The sense, leakage and mirror decks (1.2 CPU minutes) were not changed.
+- These benches take about 68 CPU minutes less than in the clean-clone run. The sense, leakage and mirror decks (1.3 CPU minutes) were not changed.
 - The calibrate bench's run A at sf_cold took 300 s against 212 to 253 s at the other corners, on the loaded machine, so its CPU may read lower in a CI run.
