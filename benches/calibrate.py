@@ -31,13 +31,18 @@ TRIALS = 5
 TOLERANCE = 0.01
 
 # RUN A SCHEDULE
-CALIBRATION_READ = 5.7e-6
-READBACK_READ = 8.15e-6
-ROW_CHANGE = 5.8e-6
+# The calibration ends 3.96 us after its start at every corner and the readback 2.03 us after
+# its own, since both count clock cycles. The step limit holds while the ring is idle too, so
+# the gaps after each done are kept short.
+CALIBRATION_READ = 5.05e-6
+ROW_CHANGE = 5.1e-6
+READBACK_START = 5.2e-6
+READBACK_READ = 7.3e-6
 
 # RUN B SCHEDULE
-# the mirror settles until SWEEP_START, then one code a step: 100 ns to settle, the rest measured
-SWEEP_START = 1.2e-6
+# The ring is enabled in the operating point, so the mirror starts settled and the ring
+# runs at once. One code a step from SWEEP_START: 100 ns to settle, the rest measured.
+SWEEP_START = 100e-9
 STEP = 200e-9
 SETTLE = 100e-9
 # The ring takes a few hundred ns to settle from a step of many codes, so every code of
@@ -45,6 +50,9 @@ SETTLE = 100e-9
 LEAD_CODES = 2
 
 WORDS = {"code": 5, "count_off": 12, "count_on": 12, "status": 2}
+
+# One ngspice process at a time, since signoff already runs the corners side by side
+POOL = 1
 
 # RUN TIME
 # printed for tools/run_times.py
@@ -65,13 +73,13 @@ Vcell vcell 0 {vcell}
 .include {host}
 
 * HOST PINS
-Vrecal recal_src 0 pwl(0 {vdd} 5.8u {vdd} 5.8001u 0)
+Vrecal recal_src 0 pwl(0 {vdd} {change} {vdd} {changed} 0)
 Rrecal recal_src recal 1k
 * row 3 for its write and the calibration, row 9 for its write and the readback
 Vrow0 row0_src 0 {vdd}
-Vrow1 row1_src 0 pwl(0 {vdd} 450n {vdd} 450.1n 0 850n 0 850.1n {vdd} 5.8u {vdd} 5.8001u 0)
+Vrow1 row1_src 0 pwl(0 {vdd} 450n {vdd} 450.1n 0 850n 0 850.1n {vdd} {change} {vdd} {changed} 0)
 Vrow2 row2_src 0 0
-Vrow3 row3_src 0 pwl(0 0 450n 0 450.1n {vdd} 850n {vdd} 850.1n 0 5.8u 0 5.8001u {vdd})
+Vrow3 row3_src 0 pwl(0 0 450n 0 450.1n {vdd} 850n {vdd} 850.1n 0 {change} 0 {changed} {vdd})
 Rrow0 row0_src row0 1k
 Rrow1 row1_src row1 1k
 Rrow2 row2_src row2 1k
@@ -101,17 +109,19 @@ xtop ro_en wl_en code0 code1 code2 code3 code4 sel0 sel1 sel2 sel3 sel4 sel5 sel
 {initial}
 * KLU solves this netlist faster than the default sparse solver. The logic's A devices make
 * ngspice cut trtol from 7 to 1, and xtrtol puts it back (note "CPU time of the benches").
-.option method=gear klu
+* The step limit sets the ring's error here. The trapezoidal rule at 0.15 ns puts the ring
+* closer to run B than gear at 0.1 ns did, for two thirds of the CPU.
+.option method=trap klu
 
 .control
 set num_threads=1
 set xtrtol=7
 save clk div_clk start busy done vdd xtop.xcolumn.xcell3.q xtop.xcolumn.xcell9.q {saved}
 stop when time = {calibrated}
-tran 0.1n {end}
+tran 0.15n {end}
 
 * CALIBRATION RECORD
-* written while the run is halted, so that the frequency sweep can start during the readback
+* written while the run is halted, so that with a pool of two the sweep can start during the readback
 set wr_singlescale
 set wr_vecnames
 wrdata clocks.txt clk div_clk busy code0 code1 code2 code3 code4
@@ -148,18 +158,17 @@ xhost_blb data_blb host_en blb vdd 0 host_tristate
 .control
 set num_threads=1
 save xtop.clk_ro vdd xtop.xcolumn.xcell3.q
-stop when time = 20n
 {stops}
-tran 0.1n {end}
-let vhi = v(vdd)[length(v(vdd))-1]
+let vhi = {vhi}
 
 * ENABLE ON ROW 3 AT THE FIRST CODE
+* set before the operating point, so that the mirror starts settled
 alter vro dc=$&vhi
 alter vbusy dc=$&vhi
 alter vsel0 dc=0
 alter vsel3 dc=$&vhi
 {first}
-resume
+tran 0.1n {end}
 
 * CODE SWEEP
 {sweep}
@@ -208,8 +217,8 @@ def events(readback):
 
 def deck_a(folder, target, readback):
     if readback:
-        schedule = ["* calibration from 1 us, readback from 6.01 us",
-                    ".param start_delay=1u start_width=200n start_period=5.01u"]
+        schedule = [f"* calibration from 1 us, readback from {READBACK_START * 1e6:g} us",
+                    f".param start_delay=1u start_width=200n start_period={READBACK_START - 1e-6:g}"]
     else:
         schedule = ["* calibration alone from 1 us",
                     ".param start_delay=1u start_width=200n start_period=20u"]
@@ -224,6 +233,7 @@ def deck_a(folder, target, readback):
     body = body.replace("{schedule}", "\n".join(schedule)).replace("{host}", str(ROOT / "benches/host.inc"))
     body = body.replace("{events}", "\n".join(measures)).replace("{end}", f"{end + 50e-9:g}")
     body = body.replace("{calibrated}", f"{CALIBRATION_READ:g}")
+    body = body.replace("{change}", f"{ROW_CHANGE:g}").replace("{changed}", f"{ROW_CHANGE + 100e-12:g}")
     body = body.replace("{run_time}", RUN_TIME)
     parts = [
         "calibration and pattern readback with the logic" if readback else "calibration to a lower target with the logic",
@@ -266,7 +276,7 @@ def logic_wrapper(folder):
     return path
 
 
-def deck_b(codes):
+def deck_b(codes, vdd):
     times = [SWEEP_START + index * STEP for index in range(len(codes))]
     end = SWEEP_START + len(codes) * STEP
     stops = "\n".join(f"stop when time = {time:g}" for time in times[1:])
@@ -274,7 +284,7 @@ def deck_b(codes):
     for code in codes[1:]:
         sweep += [code_pins(code), "resume"]
     body = RUN_B.replace("{stops}", stops).replace("{sweep}", "\n".join(sweep))
-    body = body.replace("{first}", code_pins(codes[0]))
+    body = body.replace("{first}", code_pins(codes[0])).replace("{vhi}", f"{vdd:g}")
     body = body.replace("{end}", f"{end:g}").replace("{check}", f"{end - 10e-9:g}")
     body = body.replace("{run_time}", RUN_TIME)
     parts = [
@@ -284,7 +294,8 @@ def deck_b(codes):
         f".include {ROOT / 'benches/host_tristate.inc'}",
         "* At the default reltol the free-running ring comes out about 0.9 % fast, enough to",
         "* move a window 0 count. Run A is already close, as the logic's events hold its steps short.",
-        ".option method=gear reltol=1e-4 klu",
+        "* At reltol 1e-4 the trapezoidal rule lands within 0.02 % of reltol 1e-5, and gear 0.17 % fast.",
+        ".option method=trap reltol=1e-4 klu",
         body,
     ]
     return "\n".join(parts)
@@ -358,7 +369,7 @@ def main():
     runs = {"run_a": (TARGET, True)}
     if low_target:
         runs["run_low"] = (LOW_TARGET, False)
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(POOL) as pool:
         jobs = {}
         for name, (target, readback) in runs.items():
             names = ["q_row3", "q_row9", *events(readback)]
@@ -372,7 +383,7 @@ def main():
             searches[name] = Calibration(Path(os.environ["SIGNOFF_DIR"]).resolve() / name, runs[name][0], vdd)
         reach = sorted(set().union(*(search.reach() for search in searches.values())))
         codes = sweep_codes(reach)
-        job_b = pool.submit(simulate, "run_b", deck_b(codes), ["q_row3"])
+        job_b = pool.submit(simulate, "run_b", deck_b(codes, vdd), ["q_row3"])
         results_a = {name: job.result() for name, job in jobs.items()}
         folder_b, figures_b = job_b.result()
 
