@@ -7,9 +7,13 @@ Read ring trim search at one corner
 * the free-running ring needs the tighter tolerance: a copy of the power deck at the default
 * chose a code about 7% fast with the latched restore (note "Integration tolerance of the free-running ring")
 .option method=gear reltol=1e-4 klu
+.save v(xtop.clk_ro)
 
 .control
-let t_end = 3.6u
+* the asserted window holds 10 periods of at least 100 MHz after its settle
+let tw_on = 180n
+let t_after = 0
+let tw_after = 1
 .include $ROOT/benches/trim_search.inc
 
 * RESULTS

@@ -1,18 +1,31 @@
 * SCHEDULE
-* the mirror settles until t0, then one 300 ns window a step: 100 ns to settle and 10 RO periods measured
-let t0 = 1.2u
-let tw = 300n
+* ro_en and busy are high in the operating point, which holds the mirror's gate line at its
+* settled value with the start-up kick already done, so the ring runs from t = 0.
+* Each window is 60 ns to settle after the code step and 10 RO periods measured (about 120 ns
+* at 83 MHz, the slowest trial of a search that ends near 100 MHz). The including deck sets
+* tw_on, the length of the asserted window, and t_after, the time it simulates after the search,
+* with a stop every tw_after.
+let vhi = @vdd[dc]
+let vth = vhi/2
+let t0 = 100n
+let tw = 200n
+let settle = 60n
 let target = 100e6
-stop when time = 20n
-stop when time = 1.2u
-stop when time = 1.5u
-stop when time = 1.8u
-stop when time = 2.1u
-stop when time = 2.4u
-stop when time = 2.7u
-stop when time = 3.0u
-stop when time = 3.3u
-stop when time = 3.6u
+let t_search = t0 + 7*tw + tw_on
+let t_end = t_search + t_after
+alter vro dc=$&vhi
+alter vbusy dc=$&vhi
+let k = 0
+dowhile k lt 8
+  let t_stop = t0 + k*tw
+  stop when time = $&t_stop
+  let k = k + 1
+end
+let t_stop = t_search
+dowhile t_stop lt t_end
+  stop when time = $&t_stop
+  let t_stop = t_stop + tw_after
+end
 let freq = vector(32)*0
 let seen = vector(32)*0
 let code = 0
@@ -21,13 +34,6 @@ let f_off = 0
 let f_on = 0
 let k = 0
 tran 0.1n $&t_end
-let vhi = v(vdd)[length(v(vdd))-1]
-let vth = vhi/2
-
-* ENABLE
-alter vro dc=$&vhi
-alter vbusy dc=$&vhi
-resume
 
 * SEARCH
 * the logic's rule with an ideal period measurement: a trial bit is cleared when the RO runs above target
@@ -60,7 +66,7 @@ dowhile k lt 8
   alter vc3 dc=$&b3
   alter vc4 dc=$&b4
   resume
-  let tstart = t0 + k*tw + 100n
+  let tstart = t0 + k*tw + settle
   let ta = 0
   let tb = 0
   meas tran ta when v(xtop.clk_ro)=$&vth rise=1 td=$&tstart
@@ -68,6 +74,12 @@ dowhile k lt 8
   let f = 0
   if tb gt ta
     let f = 10/(tb - ta)
+  end
+
+  * a window that ends before its eleventh edge would pass a zero frequency to the search
+  if tb le ta
+    echo "Error: window $&k at code $&trial ends before its tenth RO period"
+    quit 1
   end
   if k lt 6
     let freq[trial] = f
