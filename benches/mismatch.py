@@ -14,30 +14,27 @@ from readring.ngspice import run  # noqa: E402
 ROOT = Path.cwd()
 SEEDS = range(101, 121)
 CODE = 14                   # fixed code of the set, a few codes above the tt code
-WORKERS = 4                 # twenty runs of about 5 CPU minutes within the bench time-out
+WORKERS = 2                 # twenty runs of about 1 CPU minute each
 
 BODY = """
 .control
 set num_threads=1
-stop when time = 20n
-stop when time = 1.2u
-stop when time = 1.55u
-stop when time = 1.9u
-tran 0.1n 2u
-let vhi = v(vdd)[length(v(vdd))-1]
+let vhi = @vdd[dc]
 let vth = vhi/2
 
 * ENABLE AT THE FIXED CODE
+* ro_en, busy and the code are set in the operating point, which holds the mirror's gate line at
+* its settled value with the start-up kick already done, so the ring runs from t = 0
 alter vro dc=$&vhi
 alter vbusy dc=$&vhi
 {code_lines}
-resume
+stop when time = 300n
+stop when time = 600n
+tran 0.1n 700n
 
 * DEASSERTED WINDOW
-alter vwl dc=0
-resume
-meas tran ta when v(xtop.clk_ro)=$&vth rise=1 td=1.3u
-meas tran tb when v(xtop.clk_ro)=$&vth rise=21 td=1.3u
+meas tran ta when v(xtop.clk_ro)=$&vth rise=1 td=50n
+meas tran tb when v(xtop.clk_ro)=$&vth rise=21 td=50n
 let f_off = 20/(tb - ta)
 
 * LOOP TIME
@@ -46,8 +43,8 @@ let f_off = 20/(tb - ta)
 * ASSERTED WINDOW
 alter vwl dc=$&vhi
 resume
-meas tran tc when v(xtop.clk_ro)=$&vth rise=1 td=1.6u
-meas tran td when v(xtop.clk_ro)=$&vth rise=41 td=1.6u
+meas tran tc when v(xtop.clk_ro)=$&vth rise=1 td=350n
+meas tran td when v(xtop.clk_ro)=$&vth rise=41 td=350n
 let f_on = 40/(td - tc)
 
 * WORDLINE START
@@ -61,7 +58,7 @@ alter vwh dc=$&vhi
 alter rblh 10
 resume
 let iblh = -i(vblh)
-meas tran i_read avg iblh from=1.96u to=2u
+meas tran i_read avg iblh from=660n to=700n
 echo "f_off = $&f_off"
 echo "f_on = $&f_on"
 echo "i_read = $&i_read"
@@ -125,7 +122,8 @@ def deck_text(seed, folder):
         f".include {ROOT / 'spice/rrm_column.spice'}",
         f".include {ROOT / 'spice/rrm_top.spice'}",
         f".include {ROOT / 'benches/monitor_fixture.inc'}",
-        ".option method=gear reltol=1e-4",
+        ".option method=gear reltol=1e-4 klu",
+        ".save v(xtop.clk_ro) v(xtop.sns) v(xtop.pd_n) v(xtop.wl0) i(vblh)",
         BODY.replace("{code_lines}", code_lines)
         .replace("{loop_time}", mean_delay("t_loop", "ta", "f_off", "sns", "pd_n"))
         .replace("{wordline_start}", mean_delay("t_wl0", "tc", "f_on", "pd_n", "wl0"))
