@@ -59,7 +59,7 @@ def split_lines(probes):
                    f"let p_{label}_uw = p_{label}_avg*1e6",
                    f'echo "p_{label}_uw = $&p_{label}_uw"']
         down += [f"let i_{label} = {current}",
-                 f"meas tran i_{label}_avg avg i_{label} from=4.4u to=4.6u",
+                 f"meas tran i_{label}_avg avg i_{label} from=$&t_down to=$&t_end",
                  f"let i_{label}_na = i_{label}_avg*1e9",
                  f'echo "i_down_{label}_na = $&i_{label}_na"']
     return active, down, [f"p_{name[1:]}_uw" for name in blocks] + [f"i_down_{name[1:]}_na" for name in blocks]

@@ -8,15 +8,18 @@ Read ring power, asserted at the calibrated code and powered down
 
 * the free-running ring needs the tighter tolerance: a copy of the power deck at the default
 * chose a code about 7% fast with the latched restore (note "Integration tolerance of the free-running ring")
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 .control
-let t_end = 4.6u
+* the search's 60 ns settle and 200 ns of power in the asserted window, then 1 us powered down
+let tw_on = 260n
+let t_after = 1u
+let tw_after = 1u
 .include $ROOT/benches/trim_search.inc
 
 * ACTIVE POWER
 * mean supply power over the asserted window
-let tend = t0 + 8*tw
+let tend = t_search
 let psup = -(v(vdd)*i(vdd) + v(vddh)*i(vddh) + v(vcell)*i(vcell))
 meas tran p_active avg psup from=$&tstart to=$&tend
 
@@ -29,7 +32,8 @@ alter vwl dc=0
 alter vbusy dc=0
 resume
 let isup = -(i(vdd) + i(vddh) + i(vcell))
-meas tran i_down avg isup from=4.4u to=4.6u
+let t_down = t_end - 200n
+meas tran i_down avg isup from=$&t_down to=$&t_end
 
 * POWER-DOWN SPLIT
 
