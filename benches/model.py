@@ -2,7 +2,6 @@
 import json
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -61,12 +60,10 @@ def simulate(name, folder):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    with ThreadPoolExecutor(2) as pool:
-        ring_job = pool.submit(simulate, "ring", folder)
-        cell_job = pool.submit(simulate, "cell", folder)
-        sense_job = pool.submit(simulate, "sense", folder)
-        (ring_figures, ring_log), (_, cell_log), (sense_figures, _) = (
-            ring_job.result(), cell_job.result(), sense_job.result())
+    # the cell and sense decks take seconds, so they run after the ring on the same core
+    ring_figures, ring_log = simulate("ring", folder)
+    _, cell_log = simulate("cell", folder)
+    sense_figures, _ = simulate("sense", folder)
 
     # FIT
     tables = read_ring(ring_log)

@@ -3,15 +3,14 @@
 * deasserted points), then deasserted windows at both ends and at code 8, and asserted
 * windows around the tt code
 .option method=gear reltol=1e-4 klu
+.save v(xtop.clk_ro) v(ibias)
 
 .control
 set num_threads=1
-let t_end = 5.1u
-stop when time = 3.85u
-stop when time = 4.1u
-stop when time = 4.35u
-stop when time = 4.6u
-stop when time = 4.85u
+let tw_on = 180n
+let tw_table = 200n
+let t_after = 6*tw_table
+let tw_after = tw_table
 .include $ROOT/benches/trim_search.inc
 echo "trim_code = $&code"
 echo "trim_f_off = $&f_off"
@@ -27,15 +26,15 @@ end
 
 * REFERENCE UNIT
 * the host source less its 50 MOhm, over the ten reference units
-meas tran v_ibias avg v(ibias) from=3.4u to=3.6u
+let t_ibias = t0 + 7*tw + settle
+meas tran v_ibias avg v(ibias) from=$&t_ibias to=$&t_search
 let i_unit = (6u - v_ibias/50meg)/10
 echo "i_unit = $&i_unit"
 
 * TABLE WINDOWS
-* 100 ns to settle after the code step, then five periods. Code 0 at ss_cold (about 19 ns a
-* period) ends its measure near 215 ns. Codes 1, 2, 4 and 16 were dropped, and the model's
+* the search's settle after the code step, then five periods. Code 0 at ss_cold (about 19 ns a
+* period) ends its measure near 175 ns. Codes 1, 2, 4 and 16 were dropped, and the model's
 * figures compared without them (note "CPU time of the benches").
-let tw_table = 250n
 let table_codes = vector(6)
 let table_codes[0] = 0
 let table_codes[1] = 8
@@ -62,15 +61,16 @@ dowhile n lt 6
   alter vc3 dc=$&b3
   alter vc4 dc=$&b4
   resume
-  let tstart = 3.6u + n*tw_table + 100n
+  let tstart = t_search + n*tw_table + settle
   let ta = 0
   let tb = 0
   meas tran ta when v(xtop.clk_ro)=$&vth rise=1 td=$&tstart
   meas tran tb when v(xtop.clk_ro)=$&vth rise=6 td=$&tstart
-  let f = 0
-  if tb gt ta
-    let f = 5/(tb - ta)
+  if tb le ta
+    echo "Error: table window $&n at code $&trial ends before its fifth RO period"
+    quit 1
   end
+  let f = 5/(tb - ta)
   if n gt 2
     echo "table on $&trial $&f"
   else
