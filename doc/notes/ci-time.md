@@ -165,3 +165,153 @@ The clean-clone CI run of commit 3c9f7cb (`bash .ci/run`, empty HOME, 8 cores) e
 | longest single ngspice run, CPU (min) | 15 | 10.7 |
 
 The largest row benches by CPU are the mismatch bench (82.5 minutes in 20 runs), the trim bench (72.5 in 15), the calibrate bench (65.1 in 11) and the model bench (46.5 in 15). The model bench's rerun at five corners took most of the faults' 22.2 minutes. The whole run, the rows and the faults stay over budget and on the pending list.
+
+## Ring benches from a settled bias
+
+The trim, power, model and mismatch decks used to enable the ring at 20 ns and wait until 1.2 us for the mirror's gate line, which the mirror_settle row already covers and the calibrate and readout benches run through the logic. They now set ro_en, busy (and, in the mismatch deck, the code) before the transient, so the operating point holds the gate line at its settled value. The ring runs from t = 0.
+
+We checked the start in a scratch copy of the trim deck at f0ee961, with the old 300 ns windows but the first at 100 ns, at tt, which wrote clk_ro and the kick's nodes to a file (`signoff sim signoff/readringmonitor.toml trim --corner tt --samples 0`):
+
+- The operating point has ibias at 0.982 V, the kick latch's done and kickb at vdd, so the kick and the detector's load are off, as after a normal start. ngspice needs gmin stepping for it and then repeats the stale "Too many iterations without convergence" at the first stop, which does not stop the run.
+- clk_ro rises first at 1.5 ns, and the periods at code 0 stay within 0.1% of one another from the first.
+- Each window's frequency against the run before the change (clean-clone run of 3c9f7cb) differs by at most 0.03%:
+
+| Window (code at tt) | 16 | 8 | 12 | 10 | 9 | 9 | 10 | 10 asserted |
+|---|---|---|---|---|---|---|---|---|
+| 1.2 us start (MHz) | 113.543 | 94.718 | 105.032 | 100.115 | 97.652 | 97.682 | 100.069 | 192.363 |
+| start from the operating point (MHz) | 113.511 | 94.730 | 105.025 | 100.114 | 97.652 | 97.679 | 100.080 | 192.363 |
+
+After a code step the period settles with the gate line, about 100 ns of time constant. From the same run, the ten-period frequency measured after a shorter settle differs from the one after 100 ns by:
+
+| Settle after the step (ns) | 40 | 60 | 80 | 100 |
+|---|---|---|---|---|
+| largest change over the eight windows | -0.26% | -0.17% | -0.08% | 0 |
+| change in the window of f_off | -0.10% | -0.06% | -0.03% | 0 |
+| change in the asserted window | -0.03% | -0.02% | -0.01% | 0 |
+
+The change falls mostly on windows after a large step (the search's first two), where a search decision only moves when the ring lies within 0.2% of the target. Six periods in place of ten moved the figures by about 0.1% more and were not taken.
+
+The search (`benches/trim_search.inc`) now waits 60 ns after each step, measures ten periods and steps every 200 ns from 100 ns. The slowest trial of a search that ends near 100 MHz is the code 8 that follows a code 16 just above target, 84.4 MHz at ss_cold, whose tenth period ends 182 ns into its window (the asserted window there ends its measure at 124 ns of 180). The asserted window's length is set by the deck. A window whose eleventh edge is missing used to pass a zero frequency to the search. It now prints an error and ends ngspice with exit 1, so signoff reports the row as not measured and a command bench fails. We checked that by a run with 100 ns windows at tt, which stopped at the first window.
+
+## Trim from a settled bias
+
+`benches/trim.sp` simulates 1.68 us in place of 3.6 us (180 ns asserted window) and saves clk_ro alone. After: commit 403fe78, `signoff sim signoff/readringmonitor.toml trim --corner tt,ss_cold --samples 0 -j 2`. Before: the clean-clone run of 3c9f7cb.
+
+| Figure | tt before | tt after | ss_cold before | ss_cold after |
+|---|---|---|---|---|
+| CPU of the run (s) | 286.0 | 155.2 | 263.4 | 138.5 |
+| code | 10 | 10 | 16 | 16 |
+| f_off_mhz | 100.069 | 99.994 | 100.237 | 100.039 |
+| f_on_mhz | 192.363 | 192.315 | 157.911 | 157.813 |
+| sensitivity (limit 0.15) | 0.47979 | 0.48005 | 0.36523 | 0.36609 |
+| code_step_pct (limit 7) | 2.4909 | 2.4134 | 1.1590 | 1.4080 |
+
+At ss_cold the code step is taken between code 16, measured in the search's first window, and code 15, measured in its sixth. The first window follows the step from code 0. With the shorter settle its code 16 reads 0.22% faster and the sixth window's code 15 0.02% slower, so the step grew by 0.25 points. Both rows keep their margins.
+
+The ten mismatch samples at tt (`signoff sim signoff/readringmonitor.toml trim --corner tt -j 1`, the files of 403fe78) all chose code 10 both times:
+
+| Sample | CPU before (s) | CPU after (s) | sensitivity before | sensitivity after | code_step_pct before | code_step_pct after |
+|---|---|---|---|---|---|---|
+| 1 | 295.4 | 146.6 | 0.48706 | 0.48729 | 2.4707 | 2.3556 |
+| 2 | 290.4 | 131.1 | 0.48573 | 0.48591 | 2.4501 | 2.3575 |
+| 3 | 292.0 | 130.8 | 0.48396 | 0.48425 | 2.4760 | 2.3926 |
+| 4 | 280.8 | 115.9 | 0.47930 | 0.47939 | 2.4745 | 2.3904 |
+| 5 | 291.3 | 112.7 | 0.47411 | 0.47406 | 2.6099 | 2.6174 |
+| 6 | 300.3 | 117.0 | 0.48219 | 0.48232 | 2.4850 | 2.3882 |
+| 7 | 294.7 | 120.0 | 0.47183 | 0.47187 | 2.5641 | 2.5688 |
+| 8 | 295.3 | 130.9 | 0.48043 | 0.48068 | 2.4798 | 2.3920 |
+| 9 | 294.8 | 153.7 | 0.48569 | 0.48492 | 2.4224 | 2.6374 |
+| 10 | 287.4 | 120.5 | 0.48203 | 0.48220 | 2.4816 | 2.3886 |
+
+The sensitivity_mismatch row's worst sample is still sample 7, at 0.47187 against 0.47183. Sample 9's code 10 read 100.018 MHz before and 99.926 MHz after, on either side of the target, so its search went through code 11 in place of 9 and took the code step above code 10 rather than below it. Its f_off moved from 99.975 to 100.135 MHz. The eleven runs took 130 s of CPU on average, with the same deck varying from 113 to 154 s on the shared machine.
+
+## Mismatch from a settled bias
+
+Each seed's deck (`benches/mismatch.py`) now starts at the fixed code with the ring running, measures the deasserted window from 50 ns, asserts the wordline at 300 ns and measures from 350 ns, and reads the DC current from 600 ns, over the same 20 and 40 periods as before, with the same 50 ns after the wordline rises and 60 ns before the DC read. It simulates 0.7 us in place of 2.0 us, with KLU, and saves only the five signals that it measures.
+
+We compared seeds 101 to 104 in a copy of the bench restricted to them, with two at a time (`signoff sim signoff/readringmonitor.toml mismatch --corner tt -j 1`, the files of 84b7b83 with SEEDS cut to four). Before: the clean-clone run of 3c9f7cb.
+
+| Seed | CPU (s) | f_off (MHz) | f_on (MHz) | i_read (uA) | t_loop (ps) | t_wl0 (ps) | S |
+|---|---|---|---|---|---|---|---|
+| 101 before | 214.3 | 110.348 | 194.851 | 155.108 | 4378.4 | 191.60 | 0.433680 |
+| 101 after | 55.6 | 110.348 | 194.862 | 155.108 | 4378.3 | 191.94 | 0.433712 |
+| 102 before | 211.0 | 109.392 | 191.793 | 140.262 | 4430.2 | 191.20 | 0.429635 |
+| 102 after | 55.2 | 109.397 | 191.787 | 140.262 | 4430.5 | 191.16 | 0.429591 |
+| 103 before | 207.1 | 109.807 | 193.472 | 143.201 | 4373.6 | 187.80 | 0.432440 |
+| 103 after | 62.3 | 109.806 | 193.487 | 143.201 | 4375.1 | 188.10 | 0.432489 |
+| 104 before | 218.6 | 109.671 | 194.762 | 168.466 | 4433.4 | 188.60 | 0.436897 |
+| 104 after | 58.6 | 109.660 | 194.767 | 168.467 | 4435.4 | 188.60 | 0.436968 |
+
+The frequencies moved by at most 0.01%, S by at most 7e-5 (2% of its spread over the set), t_loop by at most 2 ps and t_wl0 by at most 0.34 ps. The whole set of 20 seeds, which gives r_squared (0.8054 before) and wordline_start_spread (3.82 ps before), was not run here.
+
+## Model after the shorter search
+
+The model's ring deck (`benches/model_ring.inc`) runs the shorter search, then its six table windows of 200 ns, each with the search's 60 ns of settling and five periods. It simulates 2.88 us in place of 5.1 us and saves clk_ro and ibias alone. The reference unit is averaged over the asserted window after its settle, 120 ns in place of 200 ns. The cell and sense decks now run after the ring deck in the same process slot.
+
+After: the files of 7f14a2a, `signoff sim signoff/readringmonitor.toml model --corner tt -j 1` and the same at ss_cold. Before: the clean-clone run of 3c9f7cb.
+
+| Figure | tt before | tt after | ss_cold before | ss_cold after |
+|---|---|---|---|---|
+| CPU of the ring deck (s) | 537.7 | 227.2 | 477.2 | 228.4 |
+| CPU of the sense deck (s) | 6.3 | 6.6 | 7.7 | 6.4 |
+| sensitivity_error (limit 0.03) | 0.0018 | 0.0020 | 0.0020 | 0.0027 |
+| sensitivity_model | 0.4780 | 0.4780 | 0.3632 | 0.3634 |
+| sensitivity_transistors | 0.4798 | 0.4801 | 0.3652 | 0.3661 |
+| count_error_pct (limit 5) | 1.562 | 1.562 | 1.562 | 1.562 |
+| calibration_us (limit 12) | 9.72 | 9.72 | 9.72 | 9.72 |
+| model_code, trim_code | 10, 10 | 10, 10 | 16, 16 | 16, 16 |
+| sensitivity_0v9 (stretch, at least 0.15 at ss_cold) | 0.4242 | 0.4286 | -0.0062 | -0.0049 |
+| critical_vcell_v | none found | none found | 0.983 | 0.983 |
+| t_loop_ns | 4.4922 | 4.5161 | 5.3472 | 5.3805 |
+| q_fc | 72.207 | 72.083 | 77.352 | 76.987 |
+| i_cell_ua | 135.10 | 150.77 | 91.70 | 94.40 |
+| t_wl0_ps | 230.4 | 261.1 | 286.5 | 279.1 |
+| fit_residual_pct | 0.394 | 0.336 | 0.412 | 0.444 |
+
+The table points moved by -0.02% to -0.34% with the shorter settle (code 31 at tt from 137.525 to 137.054 MHz, the asserted code 10 from 191.755 to 191.432 MHz). The asserted fit has three points within 0.6% of each other, so it turns that into 12% of the cell's mean current and 31 ps of t_WL0 at tt. A run with 100 ns of settling in 240 ns table windows (311.5 s of CPU at tt, not kept) brought the six table windows back within 0.06% of the old ones, with the search's points as moved, and gave 121.5 uA and 170.7 ps, with sensitivity_error 0.0017 and sensitivity_0v9 0.4204. These two parameters follow any change of a few hundredths of a percent in the asserted table, and the rows do not.
+
+At ff_hot, where model_agreement was tightest, sensitivity_error went from 0.0046 to 0.0058 (sensitivity_model 0.4907 to 0.4896, sensitivity_transistors 0.4952 to 0.4953), model_code and trim_code stayed at 7, and the ring deck took 243.6 s of CPU against 604.4 s.
+
+The planted fault that swaps the two top code bits (`tests/faults/top_code_bits_swapped.patch`) is still caught. We applied it to a copy of the tree of 7f14a2a in `build/` and ran the model bench there at tt: model_agreement missed with 0.1165 against 0.03 (trim_code 18, model_code 12), and the ring deck took 215.0 s of CPU. The fault's reruns at the other corners were not run.
+
+We looked again at dropping the model's own search. Its six deasserted windows are the table's points near the calibrated code, and its window pair gives the transistors' S. A deck without it would need a second ngspice run at the model's code (about 0.5 us with the settled start) and four or more table windows near the code at every corner (0.8 us or more) in place of the 1.68 us of search. That saves at most 0.4 us of the 2.88 us and changes how model_agreement is measured, so the search stays.
+
+## Power after the shorter search
+
+`benches/power.sp` runs the shorter search with a 260 ns asserted window, so the active power is still averaged over 200 ns after the settle, and then 1 us powered down with the current averaged over its last 200 ns, as before. It simulates 2.94 us in place of 4.6 us, now with KLU. After: the files of c6fa598, `signoff sim signoff/readringmonitor.toml power --corner tt -j 1`. Before: the clean-clone run of 3c9f7cb.
+
+| Figure at tt | Before | After |
+|---|---|---|
+| CPU of the run (s) | 465.2 | 160.0 |
+| code | 10 | 10 |
+| active_uw (limit 150) | 137.796 | 138.052 |
+| f_on_mhz | 192.371 | 192.33 |
+| powerdown_na (limit 50) | 12.9154 | 12.9157 |
+| p_drive_uw | 62.101 | 62.402 |
+| p_restore_uw | 27.858 | 27.857 |
+| p_wldrv_uw | 21.256 | 21.255 |
+| p_sense_uw | 10.941 | 10.934 |
+| p_div_uw | 4.899 | 4.898 |
+| p_lvlshift_uw | -0.033 | -0.065 |
+
+The active power rose by 0.19%, almost all of it in the drive. Its average now starts 60 ns after the wordline rises, in place of 100 ns. The power-down split moved by under 0.01 nA in every block.
+
+## Pools and estimate for the ring benches
+
+- The mismatch bench runs two seeds at a time, down from four. Its twenty runs of about one CPU minute take about 10 minutes of wall time side by side with the other benches, and it adds one process, not three, to signoff's eight. Its time-out stays at 60 minutes.
+- The model bench runs its ring, cell and sense decks one after another. The cell and sense decks take about 7 s, so the bench holds one core, and its reruns for the planted fault hold five cores beside the flow.
+- The trim and power benches are single decks.
+
+The CPU of our benches in a whole run, scaled from the runs above (tt for every tt run and sample, ss_cold and ff_hot where we ran them, and the tt figure for the other corners):
+
+| Bench | Runs | Simulated a run (us) | CPU before (min) | CPU after (min) | Longest run after (min) |
+|---|---|---|---|---|---|
+| trim | 5 corners + 10 samples at tt | 1.68 | 72.5 | 34 | 2.6 |
+| mismatch | 20 seeds at tt | 0.7 | 82.5 | 19 | 1.0 |
+| model | 5 corners x (ring, cell, sense) | 2.88 | 46.5 | 20 | 4.1 |
+| power | 1 | 2.94 | 7.8 | 2.7 | 2.7 |
+| all four | | | 209.3 | 76 | |
+
+- The four benches go from 209 to about 76 CPU minutes, so the rows of the clean-clone run would come to about 200 CPU minutes with no other change, against 220.
+- The model bench takes about 4 CPU minutes a corner, so the planted fault's reruns at five corners take about 4 minutes of wall time on five cores.
+- The before figures are those of the clean-clone run, on a quiet machine, and the after figures come from a machine shared with three other sessions, where the eleven trim runs at tt took 113 to 154 s each. The estimate is therefore on the high side.
