@@ -1,10 +1,9 @@
 * SCHEDULE
-* ro_en and busy are high in the operating point, which holds the mirror's gate line at its
-* settled value with the start-up kick already done, so the ring runs from t = 0.
-* Each window is 60 ns to settle after the code step and 10 RO periods measured (about 120 ns
-* at 83 MHz, the slowest trial of a search that ends near 100 MHz). The including deck sets
-* tw_on, the length of the asserted window, and t_after, the time it simulates after the search,
-* with a stop every tw_after.
+* ro_en and busy are set before the operating point, which then holds the mirror's gate line
+* at its settled value with the kick done, so the ring runs from t = 0
+* one 200 ns window a step: 60 ns to settle and 10 RO periods, about 120 ns at 84 MHz, the
+* slowest trial of a search that ends near 100 MHz
+* the including deck sets tw_on (the asserted window) and t_after, with a stop every tw_after
 let vhi = @vdd[dc]
 let vth = vhi/2
 let t0 = 100n
@@ -71,16 +70,13 @@ dowhile k lt 8
   let tb = 0
   meas tran ta when v(xtop.clk_ro)=$&vth rise=1 td=$&tstart
   meas tran tb when v(xtop.clk_ro)=$&vth rise=11 td=$&tstart
-  let f = 0
-  if tb gt ta
-    let f = 10/(tb - ta)
-  end
 
   * a window that ends before its eleventh edge would pass a zero frequency to the search
   if tb le ta
     echo "Error: window $&k at code $&trial ends before its tenth RO period"
     quit 1
   end
+  let f = 10/(tb - ta)
   if k lt 6
     let freq[trial] = f
     let seen[trial] = 1
