@@ -99,6 +99,8 @@ Code 16 is always the search's first trial, so the table measured it twice. Code
 
 The table points themselves moved by up to 0.2% (code 31 from 127.57 to 127.33 MHz, now entered from code 8 rather than 16), and the asserted fit, which has only three points within 0.6% of each other, turned that into 4% of the cell's mean current and 17 ps of t_WL0. The rows' figures moved by at most 0.0023.
 
+At sf_cold (the files of 7f14a2a, the ring deck through 403fe78's search) sensitivity_error went from 0.0021 to 0.0018 and sensitivity_0v9 from 0.3333 to 0.3307, with model_code 16 and trim_code 17 as before, and the ring deck took 290.8 s against 538.1 s. At fs_hot (the ring deck through 27a9f8a's search, which differs from 403fe78's in its comments and the order of two lines) sensitivity_error went from 0.0001 to 0.0002 and sensitivity_0v9 from 0.4401 to 0.4467, with codes 5 and 5 as before, in 271.2 s against 594.0 s.
+
 The planted fault that swaps the two top code bits (`tests/faults/top_code_bits_swapped.patch`) is still caught with the shorter table. We applied the patch to a copy of the tree in `build/` and ran the model bench there at tt: model_agreement missed with 0.0779, against 0.03. The fault's reruns were not run at the other corners.
 
 At ss_cold, after the change, the ring deck took 7.4 CPU minutes (the bench 7.5) and gave sensitivity_error 0.0024, sensitivity_0v9 -0.0282 and a critical VCELL of 0.989 V, against -0.0314 and 0.988 V in the clean-clone run of 8f476f4. The ss_cold run before the change was not repeated here.
@@ -208,6 +210,16 @@ The search (`benches/trim_search.inc`) now waits 60 ns after each step, measures
 
 At ss_cold the code step is taken between code 16, measured in the search's first window, and code 15, measured in its sixth. The first window follows the step from code 0. With the shorter settle its code 16 reads 0.22% faster and the sixth window's code 15 0.02% slower, so the step grew by 0.25 points. Both rows keep their margins.
 
+At the other three corners (`signoff sim signoff/readringmonitor.toml trim --corner ff_hot,sf_cold,fs_hot --samples 0 -j 1`, the files of 403fe78) the search chose the same codes as before:
+
+| Corner | code | CPU before, after (s) | sensitivity before, after | code_step_pct before, after |
+|---|---|---|---|---|
+| ff_hot | 7 | 299.0, 131.2 | 0.49521, 0.49533 | 3.3029, 3.3708 |
+| sf_cold | 17 | 288.3, 164.6 | 0.38349, 0.38324 | 1.6426, 1.6564 |
+| fs_hot | 5 | 291.7, 170.6 | 0.50029, 0.50035 | 3.5688, 3.5636 |
+
+Over the five corners the latest tenth edge came 182 ns into its 200 ns window (ss_cold, code 8) and 127 ns into the 180 ns asserted window (sf_cold).
+
 The ten mismatch samples at tt (`signoff sim signoff/readringmonitor.toml trim --corner tt -j 1`, the files of 403fe78) all chose code 10 both times:
 
 | Sample | CPU before (s) | CPU after (s) | sensitivity before | sensitivity after | code_step_pct before | code_step_pct after |
@@ -302,16 +314,16 @@ The active power rose by 0.19%, almost all of it in the drive. Its average now s
 - The model bench runs its ring, cell and sense decks one after another. The cell and sense decks take about 7 s, so the bench holds one core, and its reruns for the planted fault hold five cores beside the flow.
 - The trim and power benches are single decks.
 
-The CPU of our benches in a whole run, scaled from the runs above (tt for every tt run and sample, ss_cold and ff_hot where we ran them, and the tt figure for the other corners):
+The CPU of our benches in a whole run, from the runs above at every corner and sample that the rows use (for mismatch, the mean of the four seeds times twenty):
 
 | Bench | Runs | Simulated a run (us) | CPU before (min) | CPU after (min) | Longest run after (min) |
 |---|---|---|---|---|---|
 | trim | 5 corners + 10 samples at tt | 1.68 | 72.5 | 34 | 2.6 |
 | mismatch | 20 seeds at tt | 0.7 | 82.5 | 19 | 1.0 |
-| model | 5 corners x (ring, cell, sense) | 2.88 | 46.5 | 20 | 4.1 |
+| model | 5 corners x (ring, cell, sense) | 2.88 | 46.5 | 22 | 4.8 |
 | power | 1 | 2.94 | 7.8 | 2.7 | 2.7 |
-| all four | | | 209.3 | 76 | |
+| all four | | | 209.3 | 78 | |
 
-- The four benches go from 209 to about 76 CPU minutes, so the rows of the clean-clone run would come to about 200 CPU minutes with no other change, against 220.
-- The model bench takes about 4 CPU minutes a corner, so the planted fault's reruns at five corners take about 4 minutes of wall time on five cores.
+- The four benches go from 209 to about 78 CPU minutes, so the rows of the clean-clone run would come to about 201 CPU minutes with no other change, against 220.
+- The model bench takes 4 to 5 CPU minutes a corner, so the planted fault's reruns at five corners take about 5 minutes of wall time on five cores.
 - The before figures are those of the clean-clone run, on a quiet machine, and the after figures come from a machine shared with three other sessions, where the eleven trim runs at tt took 113 to 154 s each. The estimate is therefore on the high side.
