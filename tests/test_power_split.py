@@ -51,3 +51,11 @@ def test_cycle_charge_is_power_over_supply_and_frequency():
 def test_cycle_charge_needs_a_running_ring():
     with pytest.raises(SystemExit):
         power.cycle_charges({"f_on_mhz": 0.0, "p_one_uw": 36.0}, 1.8)
+
+
+def test_power_down_split_uses_the_decks_window():
+    _, probes = power.probed_top(TOP)
+    _, down, _ = power.split_lines(probes)
+    assert "meas tran i_one_avg avg i_one from=$&t_down to=$&t_end" in down
+    deck = (Path(__file__).resolve().parent.parent / "benches/power.sp").read_text()
+    assert deck.index("let t_down = ") < deck.index(power.DOWN_MARK)
