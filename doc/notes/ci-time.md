@@ -254,7 +254,21 @@ We compared seeds 101 to 104 in a copy of the bench restricted to them, with two
 | 104 before | 218.6 | 109.671 | 194.762 | 168.466 | 4433.4 | 188.60 | 0.436897 |
 | 104 after | 58.6 | 109.660 | 194.767 | 168.467 | 4435.4 | 188.60 | 0.436968 |
 
-The frequencies moved by at most 0.01%, S by at most 7e-5 (2% of its spread over the set), t_loop by at most 2 ps and t_wl0 by at most 0.34 ps. The whole set of 20 seeds, which gives r_squared (0.8054 before) and wordline_start_spread (3.82 ps before), was not run here.
+The frequencies moved by at most 0.01%, S by at most 7e-5 (2% of its spread over the set), t_loop by at most 2 ps and t_wl0 by at most 0.34 ps. The whole set of 20 seeds, with two at a time, at 151245c (`signoff sim signoff/readringmonitor.toml mismatch --corner tt -j 1`):
+
+| Figure | Before | After |
+|---|---|---|
+| CPU of the 20 runs (min) | 82.5 | 26.1 |
+| longest run (s) | 275.1 | 91.2 |
+| r_squared (limit 0.85, pending) | 0.8054 | 0.8057 |
+| t_wl0_sigma_ps, wordline_start_spread (limit 5) | 3.82 | 3.91 |
+| sensitivity_mean, sensitivity_sigma | 0.4317, 0.0036 | 0.4317, 0.0037 |
+| i_read_mean_ua, i_read_sigma_ua | 146.214, 11.260 | 146.22, 11.26 |
+| f_off_sigma_pct, f_on_sigma_pct | 0.484, 0.904 | 0.486, 0.906 |
+| t_loop_mean_ns, t_loop_sigma_ps | 4.4100, 35.40 | 4.4102, 35.41 |
+| t_wl0_mean_ps | 186.82 | 186.79 |
+
+The seeds took 68 to 91 s each, more than the four alone, as the machine grew busier during the run.
 
 ## Model after the shorter search
 
@@ -310,20 +324,20 @@ The active power rose by 0.19%, almost all of it in the drive. Its average now s
 
 ## Pools and estimate for the ring benches
 
-- The mismatch bench runs two seeds at a time, down from four. Its twenty runs of about one CPU minute take about 10 minutes of wall time side by side with the other benches, and it adds one process, not three, to signoff's eight. Its time-out stays at 60 minutes.
+- The mismatch bench runs two seeds at a time, down from four. Its twenty runs of one to one and a half CPU minutes take 10 to 15 minutes of wall time side by side with the other benches, and it adds one process, not three, to signoff's eight. Its time-out stays at 60 minutes.
 - The model bench runs its ring, cell and sense decks one after another. The cell and sense decks take about 7 s, so the bench holds one core, and its reruns for the planted fault hold five cores beside the flow.
 - The trim and power benches are single decks.
 
-The CPU of our benches in a whole run, from the runs above at every corner and sample that the rows use (for mismatch, the mean of the four seeds times twenty):
+The CPU of our benches in a whole run, from the runs above at every corner and sample that the rows use (the mismatch bench's whole set):
 
 | Bench | Runs | Simulated a run (us) | CPU before (min) | CPU after (min) | Longest run after (min) |
 |---|---|---|---|---|---|
 | trim | 5 corners + 10 samples at tt | 1.68 | 72.5 | 34 | 2.6 |
-| mismatch | 20 seeds at tt | 0.7 | 82.5 | 19 | 1.0 |
+| mismatch | 20 seeds at tt | 0.7 | 82.5 | 26 | 1.5 |
 | model | 5 corners x (ring, cell, sense) | 2.88 | 46.5 | 22 | 4.8 |
 | power | 1 | 2.94 | 7.8 | 2.7 | 2.7 |
-| all four | | | 209.3 | 78 | |
+| all four | | | 209.3 | 84 | |
 
-- The four benches go from 209 to about 78 CPU minutes, so the rows of the clean-clone run would come to about 201 CPU minutes with no other change, against 220.
+- The four benches go from 209 to about 84 CPU minutes, so the rows of the clean-clone run would come to about 208 CPU minutes with no other change, against 220.
 - The model bench takes 4 to 5 CPU minutes a corner, so the planted fault's reruns at five corners take about 5 minutes of wall time on five cores.
 - The before figures are those of the clean-clone run, on a quiet machine, and the after figures come from a machine shared with three other sessions, where the eleven trim runs at tt took 113 to 154 s each. The estimate is therefore on the high side.
