@@ -14,7 +14,7 @@ from readring.ngspice import run  # noqa: E402
 ROOT = Path.cwd()
 SEEDS = range(101, 121)
 CODE = 14                   # fixed code of the set, a few codes above the tt code
-WORKERS = 2                 # twenty runs of about 1 CPU minute each
+WORKERS = 2                 # twenty runs of one to one and a half CPU minutes
 
 BODY = """
 .control
@@ -23,8 +23,8 @@ let vhi = @vdd[dc]
 let vth = vhi/2
 
 * ENABLE AT THE FIXED CODE
-* ro_en, busy and the code are set in the operating point, which holds the mirror's gate line at
-* its settled value with the start-up kick already done, so the ring runs from t = 0
+* ro_en, busy and the code are set before the operating point, which then holds the mirror's
+* gate line at its settled value with the kick done, so the ring runs from t = 0
 alter vro dc=$&vhi
 alter vbusy dc=$&vhi
 {code_lines}

@@ -33,7 +33,7 @@ echo "i_unit = $&i_unit"
 
 * TABLE WINDOWS
 * the search's settle after the code step, then five periods. Code 0 at ss_cold (about 19 ns a
-* period) ends its measure near 175 ns. Codes 1, 2, 4 and 16 were dropped, and the model's
+* period) ends its measure near 145 ns. Codes 1, 2, 4 and 16 were dropped, and the model's
 * figures compared without them (note "CPU time of the benches").
 let table_codes = vector(6)
 let table_codes[0] = 0
