@@ -220,7 +220,7 @@ At the other three corners (`signoff sim signoff/readringmonitor.toml trim --cor
 
 Over the five corners the latest tenth edge came 182 ns into its 200 ns window (ss_cold, code 8) and 127 ns into the 180 ns asserted window (sf_cold).
 
-Two crossings outside CI, where the slow NMOS meets 1.62 V (`signoff sim crossings/crossings.toml trim --corner ss_hot,ss_rc_low --samples 0 -j 2`, at 2fabc1d), completed their searches with the latest tenth edge at 179 ns (ss_rc_low) and 172 ns (ss_hot): code 10 and 14, sensitivity 0.3986 and 0.3746, code_step_pct 2.219 and 2.116, in 131 and 133 s of CPU. Their runs before the change were not repeated.
+Two crossings outside CI, where the slow NMOS meets 1.62 V (`signoff sim crossings/crossings.toml trim --corner ss_hot,ss_rc_low --samples 0 -j 2`, at 2fabc1d), completed their searches. At ss_hot the latest tenth edge came at 172 ns, with code 10, sensitivity 0.3986 and code_step_pct 2.219 in 131 s of CPU. At ss_rc_low it came at 179 ns, with code 14, sensitivity 0.3746 and code_step_pct 2.116 in 133 s. Their runs before the change were not repeated.
 
 The ten mismatch samples at tt (`signoff sim signoff/readringmonitor.toml trim --corner tt -j 1`, the files of 403fe78) all chose code 10 both times:
 
