@@ -300,7 +300,7 @@ The table points moved by -0.02% to -0.34% with the shorter settle (code 31 at t
 
 At ff_hot, where model_agreement was tightest, sensitivity_error went from 0.0046 to 0.0058 (sensitivity_model 0.4907 to 0.4896, sensitivity_transistors 0.4952 to 0.4953), model_code and trim_code stayed at 7, and the ring deck took 243.6 s of CPU against 604.4 s.
 
-The planted fault that swaps the two top code bits (`tests/faults/top_code_bits_swapped.patch`) is still caught. We applied it to a copy of the tree of 7f14a2a in `build/` and ran the model bench there at tt: model_agreement missed with 0.1165 against 0.03 (trim_code 18, model_code 12), against 0.1176 with the same codes in the clean-clone run's fault rerun, and the ring deck took 215.0 s of CPU. That rerun also missed at ss_cold (0.0547) and sf_cold (0.0764) and met at the hot corners. The fault's reruns at the other corners were not run here.
+The planted fault that swaps the two top code bits (`tests/faults/top_code_bits_swapped.patch`) is still caught. We applied it to a copy of the tree of 7f14a2a in `build/` and ran the model bench there at tt: model_agreement missed with 0.1165 against 0.03 (trim_code 18, model_code 12), against 0.1176 with the same codes in the clean-clone run's fault rerun, and the ring deck took 215.0 s of CPU. That rerun also missed at ss_cold (0.0547) and sf_cold (0.0764) and met at the hot corners. In the copy, `signoff sim signoff/readringmonitor.toml model --corner ss_cold,sf_cold -j 2` missed with 0.0561 and 0.0754, with the same codes as the clean-clone rerun. The hot corners were not rerun here.
 
 We looked again at dropping the model's own search. Its six deasserted windows are the table's points near the calibrated code, and its window pair gives the transistors' S. A deck without it would need a second ngspice run at the model's code (about 0.5 us with the settled start) and four or more table windows near the code at every corner (0.8 us or more) in place of the 1.68 us of search. That saves at most 0.4 us of the 2.88 us and changes how model_agreement is measured, so the search stays.
 
