@@ -73,7 +73,7 @@ Rblb blb 0 1g
 xtop ro_en wl_en code0 code1 code2 code3 code4 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 whost ibias div_clk bl blb vcell vdd vddh 0 rrm_top
 
 * DIVIDER LOAD
-* the counter's synchroniser and clock input
-Cdiv div_clk 0 5f
+* the routed logic's div_clk pin, driven without a tree: 8.7 fF in the flow's report
+Cdiv div_clk 0 9f
 
 .ic v(xtop.xcolumn.xcell0.q)=0 v(xtop.xcolumn.xcell0.qb)={vcell} v(xtop.xcolumn.xcell1.q)={vcell} v(xtop.xcolumn.xcell1.qb)=0 v(xtop.xcolumn.xcell2.q)={vcell} v(xtop.xcolumn.xcell2.qb)=0 v(xtop.xcolumn.xcell3.q)={vcell} v(xtop.xcolumn.xcell3.qb)=0 v(xtop.xcolumn.xcell4.q)={vcell} v(xtop.xcolumn.xcell4.qb)=0 v(xtop.xcolumn.xcell5.q)={vcell} v(xtop.xcolumn.xcell5.qb)=0 v(xtop.xcolumn.xcell6.q)={vcell} v(xtop.xcolumn.xcell6.qb)=0 v(xtop.xcolumn.xcell7.q)={vcell} v(xtop.xcolumn.xcell7.qb)=0 v(xtop.xcolumn.xcell8.q)={vcell} v(xtop.xcolumn.xcell8.qb)=0 v(xtop.xcolumn.xcell9.q)={vcell} v(xtop.xcolumn.xcell9.qb)=0 v(xtop.xcolumn.xcell10.q)={vcell} v(xtop.xcolumn.xcell10.qb)=0 v(xtop.xcolumn.xcell11.q)={vcell} v(xtop.xcolumn.xcell11.qb)=0 v(xtop.xcolumn.xcell12.q)={vcell} v(xtop.xcolumn.xcell12.qb)=0 v(xtop.xcolumn.xcell13.q)={vcell} v(xtop.xcolumn.xcell13.qb)=0 v(xtop.xcolumn.xcell14.q)={vcell} v(xtop.xcolumn.xcell14.qb)=0 v(xtop.xcolumn.xcell15.q)={vcell} v(xtop.xcolumn.xcell15.qb)=0
