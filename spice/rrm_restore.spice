@@ -9,7 +9,7 @@ XM1N snsb sns vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 
 * PRECHARGE LATCH
 * p = !(snsb & ro_en & q): the trip sets the precharge at once, and ro_en low holds it
-* q = !(r & p), r = !(a4 & snsb): it ends when the timer has run out and sns has fallen,
+* q = !(r & p), r = !(a3 & snsb): it ends when the timer has run out and sns has fallen,
 * so the pulse starts at the trip and no longer waits for rbl to recover from its dip
 XMSP1 p snsb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSP2 p ro_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -21,9 +21,9 @@ XMQP1 q r vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 XMQP2 q p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMQN1 q r nq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMQN2 nq p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMRP1 r a4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMRP1 r a3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMRP2 r snsb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMRN1 r a4 nr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMRN1 r a3 nr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMRN2 nr snsb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PRECHARGE TIMER
@@ -34,17 +34,10 @@ XMRN2 nr snsb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 XM5P a2 p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * six units rather than three halve the pulse's spread from the units' own mismatch
 XM5S a2 ibias vss vss sky130_fd_pr__nfet_01v8 w=3 l=16 nf=6 ad=0.435 as=0.87 pd=3.58 ps=7.16
-* The trip is set by the wide PMOS alone: against the weak long NMOS it turns a3 over a PMOS
-* threshold below vdd, where its 0.9 um2 of gate holds the offset and its gain is high.
-* A balanced inverter split the offset over both devices and left a3 slow.
-XM6P a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM6N a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* a3 still rises at about 2 V/ns, so a minimum NAND on it added 22 ps of spread.
-* Two inverters square it first, the first with 0.25 um2 per device for its own offset.
-XM7P a3b a3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XM7N a3b a3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM8P a4 a3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XM8N a4 a3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* twice the gate area of the first cut: it holds the threshold spread down and doubles a2's
+* capacitance against the doubled current, so the pulse keeps its length
+XM6P a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.9 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XM6N a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.9 ad=0.174 as=0.174 pd=2.18 ps=2.18
 
 * PRECHARGE DRIVER
 * drives the 2 um precharge gate
