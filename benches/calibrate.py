@@ -28,7 +28,9 @@ TRIALS = 5
 # Run B is swept only at the codes that the replay can reach. Each trial window of run A
 # gives the frequency at its own code, and the settled frequency of run B is taken to lie
 # within TOLERANCE of it; elsewhere only the rise of the frequency with the code is used.
-TOLERANCE = 0.01
+# Run B read 2.1% below the first trial of run A at ff_hot (code 16, just after the start)
+# and about 1% below the later ones, so 1% let the replay ask for a code that was not swept.
+TOLERANCE = 0.025
 
 # RUN A SCHEDULE
 # The calibration ends 3.96 us after its start at every corner and the readback 2.03 us after

@@ -14,6 +14,7 @@ from readring.ngspice import run  # noqa: E402
 ROOT = Path.cwd()
 SEEDS = range(101, 141)
 WORKERS = 2                 # forty runs of a few CPU seconds
+FIGURES = ["t_loop", "t_timer", "t_exit", "p_uw"]
 
 # the host's 6 uA into the ten reference units of rrm_drive, so the timer sees the
 # reference's own mismatch as it does in the ring
@@ -71,24 +72,19 @@ def simulate(seed):
         REFERENCE,
         BODY,
     ]))
-    return run(deck, ["t_loop", "t_timer", "t_exit", "p_uw"])
+    return run(deck, FIGURES)
 
 
 def main():
     with ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(simulate, SEEDS))
-    loop = np.array([r["t_loop"] for r in results])
-    timer = np.array([r["t_timer"] for r in results])
-    exit_ = np.array([r["t_exit"] for r in results])
-    power = np.array([r["p_uw"] for r in results])
-    if np.unique(np.round(loop, 15)).size < len(results):
+    figures = {name: np.array([r[name] for r in results]) for name in FIGURES}
+    if np.unique(np.round(figures["t_loop"], 15)).size < len(results):
         raise SystemExit("mismatch samples repeat, so the seeds did not take")
-    print(f"t_loop_mean_ns = {loop.mean() * 1e9:.4f}")
-    print(f"t_loop_sigma_ps = {loop.std(ddof=1) * 1e12:.2f}")
-    print(f"t_timer_sigma_ps = {timer.std(ddof=1) * 1e12:.2f}")
-    print(f"t_exit_sigma_ps = {exit_.std(ddof=1) * 1e12:.2f}")
-    print(f"p_restore_uw = {power.mean():.3f}")
-
+    print(f"t_loop_mean_ns = {figures['t_loop'].mean() * 1e9:.4f}")
+    for name in ("t_loop", "t_timer", "t_exit"):
+        print(f"{name}_sigma_ps = {figures[name].std(ddof=1) * 1e12:.2f}")
+    print(f"p_restore_uw = {figures['p_uw'].mean():.3f}")
 
 if __name__ == "__main__":
     main()

@@ -597,77 +597,3 @@ array, where it was 5. The droop spans 0.382 to 0.697 V over the crossings,
 and every crossing still calibrates inside the array. The fastest asserted
 ring is 199.6 MHz (ff_cold_hi), so div_clk reaches 99.8 MHz, inside the
 111 MHz of the flow's 9.0 ns constraint.
-
-
-Rerun on the timer's trip
--------------------------
-
-The restore block's timer changed (its trip on one wide PMOS, two inverters to
-the latch), so ``mirror_start`` and ``trim`` were run again at the eight
-crossings on commit 09da9ed, with the trim deck of that commit (mirror settled
-from the start-up, 300 ns windows) and the drawn cells extracted:
-``signoff sim crossings/crossings.toml mirror_start --corner ... --samples 0``
-and the same for ``trim``. The other blocks did not change.
-
-.. list-table:: Rerun on the timer's trip
-   :header-rows: 1
-
-   * - Crossing
-     - Mirror settle (ns)
-     - Code
-     - Code step (%)
-     - f_on (MHz)
-     - Sensitivity
-   * - ss_hot
-     - 626
-     - 10
-     - 2.30
-     - 167.1
-     - 0.399
-   * - ss_cold_hi
-     - 160
-     - 16
-     - 1.90
-     - 183.7
-     - 0.457
-   * - ff_hot_lo
-     - 457
-     - 3
-     - 2.96
-     - 199.1
-     - 0.502
-   * - ff_cold_hi
-     - 251
-     - 11
-     - 2.64
-     - 198.8
-     - 0.493
-   * - ff_rc_high
-     - 576
-     - 7
-     - 2.89
-     - 202.8
-     - 0.510
-   * - ss_rc_low
-     - 549
-     - 15
-     - 2.05
-     - 158.5
-     - 0.363
-   * - sw_cross
-     - 160
-     - 16
-     - 1.94
-     - 182.9
-     - 0.453
-   * - ls_cross
-     - 392
-     - 16
-     - 1.65
-     - 158.1
-     - 0.364
-
-The trim holds at every crossing, and the codes are within one of the last
-rerun. ff_hot_lo still calibrates to code 3. The fastest asserted ring is now
-202.8 MHz (ff_rc_high), so div_clk reaches 101.4 MHz, inside the 111 MHz of
-the flow's 9.0 ns constraint.

@@ -516,3 +516,13 @@ The CPU of our benches in a whole run, from the runs above at every corner and s
 - The four benches go from 209 to about 84 CPU minutes, so the rows of the clean-clone run would come to about 208 CPU minutes with no other change, against 220.
 - The model bench takes 4 to 5 CPU minutes a corner, so the planted fault's reruns at five corners take about 5 minutes of wall time on five cores.
 - The before figures are those of the clean-clone run, on a quiet machine, and the after figures come from a machine shared with three other sessions, where the eleven trim runs at tt took 113 to 154 s each. The estimate is therefore on the high side.
+
+## The planted faults' reruns
+
+In the clean-clone CI run of commit 70ef783 the faults took from 04:31:34 to about 04:49 (`signoff run`'s fault folders). The flow's rerun for the tied clock gate took 7.5 minutes and the two logic and sense faults under a minute, but the model bench's rerun for the swapped code bits ran its five corners two at a time and took about 18 minutes, against the 10-minute budget.
+
+That fault swaps the two top code bits at the drive's instance in rrm_top. The test `tests/test_top_drive.py` now catches it in seconds: it takes the drive's instance line from rrm_top, holds rbl at 0.9 V with the precharge off and the host's 6 uA on ibias, and steps the code pins from 0 to 31 in DC at tt. The leg current must start at 12 units and rise by one unit (0.6 uA, within 20%) a code. On a patched copy it moves by 5.39 uA from code 7 to code 8 and the test fails. The fault's entry runs that test, so the model bench is no longer rerun. The row model_agreement still misses with the patch (0.1165 at tt at 91313db), but it is not what the fault checks now.
+
+## Calibrate: reach tolerance
+
+The same CI run stopped the calibrate bench at ff_hot with "the replay asks for code 12, which has no frequency". Run B's table is swept only at the codes the replay can reach when the settled frequency lies within TOLERANCE of run A's trial frequency at each trial code. At ff_hot run B read 2.1% below run A at code 16, the first trial just after the start, and 1.0 to 1.3% below at the later trials (8, 4, 6, 7), so with TOLERANCE at 1% the replay took a path through code 12, which was not swept. TOLERANCE is now 2.5%. On the reverted restore (commit a2d7af6 with the change), `signoff sim signoff/readringmonitor.toml calibrate --corner ff_hot -j 1` swept 15 codes in place of 10 and gave code 7 from the logic and from the model (code_error 0, pattern 0). The wider reach costs five more 200 ns steps of run B at that corner.

@@ -101,6 +101,22 @@ Both rows are `signoff sim signoff/readringmonitor.toml restore_spread --corner 
 - The balanced timer inverter (1.2/0.9 and 0.6/0.9) drove a3 up at about 2 V/ns on a2's slow ramp, and the latch's minimum NAND took a3 at its own threshold, about 30 mV of spread on 0.063 um2 of gate. That alone gave 28 ps.
 - The timer inverter is now a wide PMOS (1.5/0.6) against a weak long NMOS (0.42/1.5), so a3 turns over a PMOS threshold below VDD and the PMOS alone sets the trip. Two inverters (0.84/0.3 and 0.42/0.3, then minimum size) square a3 before the NAND.
 - Scratch copies of the block with other sizes gave 21 ps with nine timer units and a 2.25/0.6 PMOS, and 19 ps with twelve units and a 3/0.6 PMOS. The nine-unit version drew 149.87 uW at tt in the power bench (restore 36.9 uW, f_on 200.2 MHz), with no margin under the 150 uW limit, so it was dropped. A timer inverter with its trip near the NMOS threshold gave 42 ps and was also dropped.
-- At tt the ring keeps its operating point: code 10, f_on 190.4 MHz, sensitivity 0.476 (`trim --corner tt --samples 0` at 09da9ed), and the active power is 141.88 uW against 137.80 (`power --corner tt` at 09da9ed), since the restore block draws 12 fC more a cycle.
+- At tt the ring keeps its operating point: code 10, f_on 190.4 MHz, sensitivity 0.476 (`trim --corner tt --samples 0` at 09da9ed), and the active power is 141.88 uW against 137.80 (`power --corner tt` at 09da9ed), since the restore block draws 12 fC more a cycle. Mirror settling and the trim held at the eight crossings (codes 3 to 16, `signoff sim crossings/crossings.toml mirror_start` and `trim` at 09da9ed).
 
-Before the run, we scaled the ring's loop spread by the block's own ratio (35.4 ps times 26.1/32.9, so 28 ps). With the eighth attempt's terms above and the loop term scaled the same way (0.0017 to 0.00134), the equation gives 0.835. A straight line through the two whole points of the curve, the variance left unexplained against the loop spread squared, gives 0.843. Neither reaches the 0.92 gate. The change is landed for its own sake, since it cuts the largest of the monitor's terms by a fifth at 4 uW, and the whole CI run's mismatch bench places it on the curve.
+Before the run, we scaled the ring's loop spread by the block's own ratio (35.4 ps times 26.1/32.9, so 28 ps). With the eighth attempt's terms above and the loop term scaled the same way (0.0017 to 0.00134), the equation gives 0.835. A straight line through the two whole points of the curve, the variance left unexplained against the loop spread squared, gives 0.843. Neither reaches the 0.92 gate, and the whole CI run's mismatch bench was to place the point on the curve.
+
+The clean-clone CI run of commit 70ef783 (which also carries the shorter bench windows and the 9 fF div_clk load) gave:
+
+| Figure, mismatch at tt, code 14, seeds 101 to 120 | Eighth attempt (CI run of 3c9f7cb) | Ninth attempt (CI run of 70ef783) |
+|---|---|---|
+| R squared | 0.805 | 0.804 |
+| S spread | 0.0036 | 0.0036 |
+| loop time spread (ps) | 35.4 | 31.1 |
+| f_off spread (%) | 0.484 | 0.376 |
+| f_on spread (%) | 0.904 | 0.755 |
+| wordline start spread (ps) | 3.82 | 4.02 |
+| active power at tt (uW) | 137.80 | 143.90 |
+
+The loop time spread fell by 4 ps and both frequencies' spreads by a fifth, but the spread of S did not move. The loop time sits in both periods, so it moves f_off and f_on together and S = 1 - f_off/f_on much less than the equation's term for it says. The equation had put 0.0017 of S on 35 ps of loop time, and the run shows that at most a small part of that was there. What is left beside the cell, about 0.0016 of S, comes from terms that do not cancel between the two periods: the trip (Q) and the leg current. The change was reverted, since it cost 4 uW for nothing in R squared.
+
+The curve of R squared against active power at tt, from whole runs, is 0.748 at 133.15 uW, 0.774 at 141.15 uW (landed before this work), 0.805 at 137.80 uW and 0.804 at 143.90 uW. The best point is the eighth attempt, which is the design as it stands. The next step is the trip spread (a sensing PMOS of about 60 um2 on rbl) and the leg units' area, not the loop time.
