@@ -30,9 +30,9 @@ run that covers it. Figures are those of the runs named in the last column.
        Q moved by 25% either way at every corner and prints the code and
        count error of each (``code_q_low``, ``count_error_q_low_pct`` and
        the ``high`` pair); they are reported, not held as a row. In the
-       clean-clone CI run of commit 3c9f7cb the count error stays at
-       1.56% or less at every corner either way, with codes from 0 (fs_hot,
-       Q 25% low) to 23 (sf_cold, Q 25% high), so fs_hot has no code left
+       clean-clone CI run of commit 5f66518 the count error stays at
+       1.56% or less at every corner either way, with codes from 1 (fs_hot,
+       Q 25% low) to 23 (sf_cold, Q 25% high), so fs_hot has one code left
        below it in that case.
    * - DR2
      - A standard PMOS sensing inverter trips 1.0 to 1.2 V below VDD, which
@@ -241,13 +241,13 @@ The first circuit was then reviewed as netlists, waveforms and one whole run
      - medium
      - The calibrate bench's settled table sweeps only the codes that the
        replay can reach, with two lead-in codes each (note "Calibrate
-       sweep"), and the low-target case shares it.
-     - The run-time report of the last whole run. The clean-clone CI run
-       of commit 8f476f4, with the model, logic and flow benches added, took
-       73 minutes on 8 cores and 384 CPU minutes of simulation before the
-       faults, over the 30-minute aim; the calibrate bench, the model bench
-       and its fault rerun are the longest (report "Run times of one signoff
-       run").
+       sweep"), and the low-target case shares it. The reach allows the
+       table 2.5% from the calibration run's own trial frequencies, since
+       1% let the replay ask for a code that was not swept at ff_hot (note
+       "CPU time of the benches", section "Calibrate: reach tolerance").
+     - The run-time report of the clean-clone CI run of commit 5f66518:
+       the calibrate bench takes 39.6 CPU minutes in 11 runs (report "Run
+       times of one signoff run").
    * - RV9
      - The plan called the en_h hold-down a vdd-domain device.
      - wording
@@ -276,9 +276,15 @@ the same way. The figures come from the runs named in each line.
        twice the inverter's gate area), which cut the loop spread from 45 to
        35 ps. No point within 150 uW predicted 0.92 (note "R squared of
        sensitivity against read current").
+       A later timer that trips on one wide PMOS cut the loop spread to
+       31 ps but left the spread of S where it was, because the loop time
+       moves f_off and f_on together, so it was reverted.
      - ``mismatch`` at tt: 0.748 at 133.15 uW and 0.805 at 137.80 uW
-       (commit ea49dd5 without and with the timer's commit 48955b1), row pending with its curve.
-       ``wordline_start_spread`` holds the start at 3.8 ps.
+       (commit ea49dd5 without and with the timer's commit 48955b1), 0.804
+       at 143.90 uW with the reverted timer (clean-clone CI run of
+       70ef783), and 0.809 at 139.20 uW for the design as it stands
+       (clean-clone CI run of 5f66518). The row stays pending with its
+       curve. ``wordline_start_spread`` holds the start at 3.9 ps.
    * - RV11
      - The logic's power was left out of a budget that is nearly spent.
      - high
@@ -323,6 +329,12 @@ the same way. The figures come from the runs named in each line.
        readout, trim, calibrate and model decks run with KLU, the readout
        and calibrate logic runs restore trtol, and the model's table and
        the calibrate sweep are shorter (note "CPU time of the benches").
-     - The run-time report of the clean-clone CI run (report "Run times of
-       one signoff run"). The readout run takes 12.5 CPU minutes at tt.
+       The ring, calibrate table and mismatch decks start from a settled
+       bias with shorter windows, the block decks take longer steps, and
+       the swapped-code-bits fault is caught by a DC test of the drive as
+       rrm_top wires it instead of the model bench's rerun.
+     - The clean-clone CI run of commit 5f66518: 26.2 minutes on 8 cores,
+       143.4 CPU minutes for the rows, 4.9 minutes for the faults' reruns
+       and 6.3 CPU minutes for the longest run, the readout (report "Run
+       times of one signoff run", note "CPU time of the benches").
 

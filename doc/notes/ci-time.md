@@ -526,3 +526,16 @@ That fault swaps the two top code bits at the drive's instance in rrm_top. The t
 ## Calibrate: reach tolerance
 
 The same CI run stopped the calibrate bench at ff_hot with "the replay asks for code 12, which has no frequency". Run B's table is swept only at the codes the replay can reach when the settled frequency lies within TOLERANCE of run A's trial frequency at each trial code. At ff_hot run B read 2.1% below run A at code 16, the first trial just after the start, and 1.0 to 1.3% below at the later trials (8, 4, 6, 7), so with TOLERANCE at 1% the replay took a path through code 12, which was not swept. TOLERANCE is now 2.5%. On the reverted restore (commit a2d7af6 with the change), `signoff sim signoff/readringmonitor.toml calibrate --corner ff_hot -j 1` swept 15 codes in place of 10 and gave code 7 from the logic and from the model (code_error 0, pattern 0). The wider reach costs five more 200 ns steps of run B at that corner.
+
+## The clean-clone run of 5f66518
+
+`bash .ci/run` in a clean clone of commit 5f66518 with an empty HOME took 26.2 minutes on 8 cores and ended with exit 0 (report "Run times of one signoff run" is generated from it). The spec check took 20.1 minutes and the faults' reruns 4.9 minutes, the flow's rerun for the tied clock gate being the longest of them.
+
+| Budget | Limit | 3c9f7cb | 5f66518 |
+|---|---|---|---|
+| whole `.ci/run` (min) | 45 | 70.2 | 26.2 |
+| CPU of the rows (min) | 220 | 332.9 | 143.4 |
+| faults' reruns (min) | 10 | 22.2 | 4.9 |
+| longest ngspice run (CPU min) | 15 | 10.7 (readout) | 6.3 (readout) |
+
+The largest benches are now calibrate (39.6 CPU minutes in 11 runs), trim (35.7 in 15), mismatch (23.7 in 20) and model (23.7 in 15). The mismatch and calibrate benches each spanned about 13 minutes of wall time, the longest of the run, since their runs queue behind one another in their own pools.

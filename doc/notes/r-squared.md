@@ -96,7 +96,7 @@ The loop time is the restore block's own. The bench `restore_spread` runs the bl
 | eighth attempt (commit f0ee961) | 4.216 | 32.9 | 22.1 | 28.5 | 14.06 |
 | timer trip on one wide PMOS, two inverters to the latch (commit 09da9ed) | 4.275 | 26.1 | 22.4 | 10.0 | 16.18 |
 
-Both rows are `signoff sim signoff/readringmonitor.toml restore_spread --corner tt` (on a copy of f0ee961 with the bench added, and on 09da9ed).
+Both rows are `signoff sim signoff/readringmonitor.toml restore_spread --corner tt` (on a copy of f0ee961 with the bench added, and on 09da9ed). After the revert, the same command at 5f66518 gives the first row again.
 
 - The balanced timer inverter (1.2/0.9 and 0.6/0.9) drove a3 up at about 2 V/ns on a2's slow ramp, and the latch's minimum NAND took a3 at its own threshold, about 30 mV of spread on 0.063 um2 of gate. That alone gave 28 ps.
 - The timer inverter is now a wide PMOS (1.5/0.6) against a weak long NMOS (0.42/1.5), so a3 turns over a PMOS threshold below VDD and the PMOS alone sets the trip. Two inverters (0.84/0.3 and 0.42/0.3, then minimum size) square a3 before the NAND.
@@ -119,4 +119,6 @@ The clean-clone CI run of commit 70ef783 (which also carries the shorter bench w
 
 The loop time spread fell by 4 ps and both frequencies' spreads by a fifth, but the spread of S did not move. The loop time sits in both periods, so it moves f_off and f_on together and S = 1 - f_off/f_on much less than the equation's term for it says. The equation had put 0.0017 of S on 35 ps of loop time, and the run shows that at most a small part of that was there. What is left beside the cell, about 0.0016 of S, comes from terms that do not cancel between the two periods: the trip (Q) and the leg current. The change was reverted, since it cost 4 uW for nothing in R squared.
 
-The curve of R squared against active power at tt, from whole runs, is 0.748 at 133.15 uW, 0.774 at 141.15 uW (landed before this work), 0.805 at 137.80 uW and 0.804 at 143.90 uW. The best point is the eighth attempt, which is the design as it stands. The next step is the trip spread (a sensing PMOS of about 60 um2 on rbl) and the leg units' area, not the loop time.
+After the revert, the clean-clone CI run of commit 5f66518 gave the design as it stands, with the shorter bench windows (note "CPU time of the benches") and the routed logic's 9 fF on div_clk, R squared 0.809, S spread 0.0037, loop time spread 35.3 ps, wordline start spread 3.9 ps and 139.20 uW at tt.
+
+The curve of R squared against active power at tt, from whole runs, is 0.748 at 133.15 uW, 0.774 at 141.15 uW (landed before this work), 0.805 at 137.80 uW (0.809 at 139.20 uW in the last whole run) and 0.804 at 143.90 uW. The best point is the eighth attempt, which is the design as it stands. The next step is the trip spread (a sensing PMOS of about 60 um2 on rbl) and the leg units' area, not the loop time.
