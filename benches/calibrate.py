@@ -2,10 +2,8 @@
 import os
 import shutil
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from functools import partial
 from pathlib import Path
-from time import sleep
 
 import numpy as np
 
@@ -52,9 +50,6 @@ SETTLE = 100e-9
 LEAD_CODES = 2
 
 WORDS = {"code": 5, "count_off": 12, "count_on": 12, "status": 2}
-
-# One ngspice process at a time, since signoff already runs the corners side by side
-POOL = 1
 
 # RUN TIME
 # printed for tools/run_times.py
@@ -123,11 +118,10 @@ stop when time = {calibrated}
 tran 0.15n {end}
 
 * CALIBRATION RECORD
-* written while the run is halted, so that with a pool of two the sweep can start during the readback
+* written at the calibration's end, so that the record holds its windows and not the readback's
 set wr_singlescale
 set wr_vecnames
 wrdata clocks.txt clk div_clk busy code0 code1 code2 code3 code4
-shell touch calibrated
 resume
 let half = v(vdd)[0]/2
 
@@ -310,7 +304,6 @@ def code_pins(code):
 def simulate(name, text, names):
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve() / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "calibrated").unlink(missing_ok=True)
     deck = folder / "run.sp"
     deck.write_text(text(folder) if callable(text) else text)
     return folder, run(deck, names)
@@ -356,38 +349,24 @@ def sweep_codes(reach):
     return sorted(codes)
 
 
-def wait_for_record(name, job):
-    marker = Path(os.environ["SIGNOFF_DIR"]).resolve() / name / "calibrated"
-    while not marker.is_file():
-        if job.done():
-            job.result()
-            raise SystemExit(f"{name} ended without writing its calibration record")
-        sleep(2)
-
-
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     low_target = os.environ["SIGNOFF_CORNER"] in LOW_TARGET_CORNERS
     runs = {"run_a": (TARGET, True)}
     if low_target:
         runs["run_low"] = (LOW_TARGET, False)
-    with ThreadPoolExecutor(POOL) as pool:
-        jobs = {}
-        for name, (target, readback) in runs.items():
-            names = ["q_row3", "q_row9", *events(readback)]
-            names += [f"{prefix}_{node}" for prefix, _ in reads(readback) for node in word_nodes()]
-            jobs[name] = pool.submit(simulate, name, partial(deck_a, target=target, readback=readback), names)
+    # One ngspice process at a time, since signoff already runs the corners side by side
+    results_a = {}
+    for name, (target, readback) in runs.items():
+        names = ["q_row3", "q_row9", *events(readback)]
+        names += [f"{prefix}_{node}" for prefix, _ in reads(readback) for node in word_nodes()]
+        results_a[name] = simulate(name, partial(deck_a, target=target, readback=readback), names)
 
-        # CALIBRATION RECORDS
-        searches = {}
-        for name, job in jobs.items():
-            wait_for_record(name, job)
-            searches[name] = Calibration(Path(os.environ["SIGNOFF_DIR"]).resolve() / name, runs[name][0], vdd)
-        reach = sorted(set().union(*(search.reach() for search in searches.values())))
-        codes = sweep_codes(reach)
-        job_b = pool.submit(simulate, "run_b", deck_b(codes, vdd), ["q_row3"])
-        results_a = {name: job.result() for name, job in jobs.items()}
-        folder_b, figures_b = job_b.result()
+    # CALIBRATION RECORDS
+    searches = {name: Calibration(folder, runs[name][0], vdd) for name, (folder, _) in results_a.items()}
+    reach = sorted(set().union(*(search.reach() for search in searches.values())))
+    codes = sweep_codes(reach)
+    folder_b, figures_b = simulate("run_b", deck_b(codes, vdd), ["q_row3"])
 
     # RUN A
     figures = results_a["run_a"][1]

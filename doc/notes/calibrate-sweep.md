@@ -19,7 +19,7 @@ With the two lead-in codes, the reached codes came out within 0.01 % of the full
 
 ## Overlap of run A and run B
 
-Run B depends on run A's trials, so run A halts after the calibration (now at 5.05 us), writes its record and resumes. With a pool of two, run B started from that record while run A went on with the readback, which the table below shows. The bench now runs one process at a time, so run B starts after run A ends (note "CPU time of the benches").
+Run B depends on run A's trials, so run A halts after the calibration (now at 5.05 us), writes its record and resumes. With a pool of two, run B started from that record while run A went on with the readback, which the table below shows. The bench now runs its decks one after another, so run B starts after run A ends and reads the record from run A's folder (note "CPU time of the benches").
 
 | | tt, all codes | tt, reached codes | ss_cold, reached codes |
 |---|---|---|---|

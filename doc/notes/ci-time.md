@@ -293,7 +293,7 @@ We also ran the quiet ring of run B at code 10 from the settled start:
 
 ### Pool
 
-The calibrate bench now runs one ngspice process at a time (`POOL = 1` in `benches/calibrate.py`), where it ran two. Signoff already runs the five corners side by side, so a pool of two could put ten processes of this bench alone on the 8 cores. Run B now starts after run A ends, not during its readback, and the chain at tt is runs A, L and B one after the other, about 9 CPU minutes. The pool cannot move a figure, since each run is its own process and run B waits for run A's calibration record in either case.
+The calibrate bench now runs one ngspice process at a time, where it ran two. After the clean-clone run of 5f66518 the pool itself, the marker file and the polling that let run B start during run A's readback were taken out of `benches/calibrate.py`, and the runs are called one after another. Signoff already runs the five corners side by side, so a pool of two could put ten processes of this bench alone on the 8 cores. Run B now starts after run A ends, not during its readback, and the chain at tt is runs A, L and B one after the other, about 9 CPU minutes. The pool cannot move a figure, since each run is its own process and run B waits for run A's calibration record in either case.
 
 ## Readout with the trapezoidal rule
 
