@@ -45,6 +45,13 @@ CALIBRATE_WINDOW = 0
 STRETCH_VCELL = 0.9
 STRETCH_CORNER = "ss_cold"
 
+# CONDITIONS OF ROWS
+# what the locked words of a row leave open, added to its title; the readout bench runs window 2
+DEFAULT_WINDOW = 2
+DEFAULT_WINDOW_TEXT = f"default window = {DEFAULT_WINDOW} ({window_cycles(DEFAULT_WINDOW)} cycles)"
+CONDITIONS = {"readout_count": DEFAULT_WINDOW_TEXT, "readout_time": DEFAULT_WINDOW_TEXT,
+              "powerdown_current": "ibias off"}
+
 # PLOT SIZE
 # 7 x 4.2 in at 100 dpi gives 700 x 420 px, well under 60 kB for line plots
 FIGURE_SIZE = (7.0, 4.2)
@@ -288,7 +295,11 @@ class Row:
         return LABELS.get(match.group(1)) if match else None
 
     def title(self):
-        return re.sub(r"\s*\([^()]*\)\s*$", "", self.spec.about)
+        words = re.sub(r"\s*\([^()]*\)\s*$", "", self.spec.about)
+        condition = CONDITIONS.get(self.spec.name)
+        if condition is None:
+            return words
+        return re.sub(r",\s*default window$", "", words) + f", {condition}"
 
 
 def build_rows(config, table, values, report):
@@ -697,8 +708,10 @@ def write_datasheet(args, run, report, config, rows, readme):
             "We report the read sensitivity, with both frequencies taken at the same leg code::\n\n"
             "    S = (f_on - f_off) / f_on",
             "The logic calibrates the 5-bit leg code so that the deasserted ring runs at 100 MHz (50 MHz after "
-            "the divide by 2), then counts the deasserted and asserted ring over one window. The monitor runs at "
-            "start-up or on a test request and idles in nanoamps.")
+            "the divide by 2), to within one count of the window (1/16 at window = 0, 1/64 at window = 2), then "
+            "counts the deasserted and asserted ring over one window. The selected row must hold 0 (q low, on "
+            "the bl side), written through whost while idle, before start. The monitor runs at start-up or on a "
+            "test request and idles in nanoamps.")
     doc.add("Block diagram::\n\n" + "\n".join(f"    {line}" for line in block_diagram(readme).splitlines()))
 
     # PINS
@@ -749,7 +762,13 @@ def write_datasheet(args, run, report, config, rows, readme):
     # CALIBRATED OPERATING POINTS
     doc.heading("Calibrated operating points")
     doc.add("The trim bench searches the leg code for the 100 MHz deasserted ring at each corner, VCELL 1.8 V, "
-            "then measures both frequencies at that code.")
+            "then measures both frequencies at that code.",
+            "The codes are taken with bl and blb released through 1 GOhm and no added capacitance. Capacitance "
+            "that the host leaves on bl adds to the charge Q that each cycle takes from rbl and raises the code. "
+            "About 100 fF more per bitline fails the calibration at ss_cold: the deasserted ring stays below "
+            "100 MHz at code 31, and the run ends at code 31 with status 1. The ring model of ss_cold below "
+            "leaves room for about 42 fC more at code 31, and 100 fF over rbl's swing of about 0.7 V to the "
+            "sensing trip adds some 70 fC.")
     doc.add(list_table(["Corner", "Code", "f_off (MHz)", "f_on (MHz)", "S"], [
         [corner, f"{trims[corner]['code']:.0f}", f"{trims[corner]['f_off_mhz']:.2f}",
          f"{trims[corner]['f_on_mhz']:.2f}", f"{trims[corner]['sensitivity']:.4f}"] if corner in trims
@@ -793,7 +812,11 @@ def write_datasheet(args, run, report, config, rows, readme):
     doc.heading("Calibration sequence")
     doc.add("The calibrate bench runs the logic and the transistor ring together in short windows and replays "
             "the same windows, phases and codes on the measured ring. Each search window tries one code and "
-            "counts the divided ring. The dotted line is the target scaled to the window.")
+            "counts the divided ring. The dotted line is the target scaled to the window.",
+            "The search keeps a code whose count meets the target, so it sets the ring only to within one count "
+            "of the window. A window-0 calibration can end on any code of that 1/16 band. At the slow corners a "
+            "code step is 1.3 to 1.7% (the ring model of ss_cold and sf_cold, codes 16 to 21), so the band holds "
+            "about four codes, and a window-0 calibration's code is not repeatable to one code there.")
     if not isinstance(calibration, Missing):
         figures = calibration[1]
         found = [f"{name} {figures[name]:g}" for name in ("code", "code_model", "code_error", "done_us",

@@ -4,7 +4,7 @@ readringmonitor is an on-die SRAM read-current monitor for the SKY130 process. A
 
     S = (f_on - f_off) / f_on
 
-with both frequencies taken at the same leg code. The logic calibrates the leg code so that the deasserted RO runs at 100 MHz, then reports the deasserted and asserted counts. The monitor runs at start-up or on a test request and idles in nanoamps.
+with both frequencies taken at the same leg code. The logic calibrates the leg code so that the deasserted RO runs at 100 MHz, to within one count of the window (1/16 at window = 0, 1/64 at window = 2), then reports the deasserted and asserted counts. The selected row must hold 0 (q low, on the bl side), written through whost while idle, before start. The monitor runs at start-up or on a test request and idles in nanoamps.
 
 ## Block diagram
 
@@ -46,14 +46,14 @@ with both frequencies taken at the same leg code. The logic calibrates the leg c
 | vdd, vss | supply | 1.62 to 1.98 V, RO and logic |
 | vddh | supply | 2.97 to 3.63 V, switch gates |
 | vcell | supply | column cells, 1.8 V nominal |
-| ibias | input | 6 uA sunk by the mirror while busy is high |
-| bl, blb | inout | column bitlines on the host side |
-| whost | input | host access to the selected row while the monitor is idle |
+| ibias | input | 6 uA sunk by the mirror while busy is high; the host turns it off while busy is low (busy is its enable); a bias left on is sunk to vss and adds its 6 uA to the idle current |
+| bl, blb | inout | column bitlines on the host side; the host releases both while busy is high and keeps their load small, since a load on bl slows the ring and raises the code; the rows are measured with a released small tristate driver or 1 GOhm, and no added capacitance |
+| whost | input | host access to the selected row while the monitor is idle; the selected row must hold 0 (q low, on the bl side), written through whost while idle, before start |
 | clk | input | reference clock, 25 MHz; may be stopped while busy is low, and must run from at least 3 cycles before a rising edge of start until done |
 | rst_n | input | asynchronous reset, active low |
 | start | input | a rising edge requests a run |
 | recal | input | 1 runs the search before counting, 0 counts at the stored code |
-| row[3:0], window[1:0], target[9:0] | input | static, sampled at start; the window is 8 * 2^window clock cycles; target is the deasserted count for 64 cycles |
+| row[3:0], window[1:0], target[9:0] | input | static, sampled at start; the window is 8 * 2^window clock cycles, default window = 2 (32 cycles); window = 3 (64 cycles) does not finish within the specification's 12 us: 17.4 us at every corner, the model bench's calibration_w3_us on the rings fitted in the clean-clone CI run of commit 5f66518; target is the deasserted count for 64 cycles |
 | busy, done | output | busy from start to done; done stays high until the next start |
 | code[4:0], count_off[11:0], count_on[11:0] | output | stored code and both counts of the window, saturating |
 | status[1:0] | output | 0 valid, 1 code at 31 and still slow, 2 code at 0 and still fast, 3 no RO edges in a window |
@@ -72,15 +72,15 @@ All figures below come from the clean-clone CI run of commit 5f66518 (verdict SI
 | R squared of sensitivity against DC read current over a fixed-seed mismatch set | at least 0.85 | 0.8088 (tt) | -0.0412 (-5%) | schematic | missed on the schematic, pending |
 | Short-window calibration with the logic, distance in codes from the model's choice | at most 1 | 0 (tt) | +1 (+100%) | schematic | met on the schematic |
 | Pattern written into the column and read back through the monitor with the logic | at most 0 | 0 (tt) | +0 | schematic | met on the schematic |
-| Calibrated deasserted count from target, default window | at most 5 % | 0 % (tt) | +5 % (+100%) | schematic | met on the schematic |
-| Enable to calibration done, default window | at most 12 us | 9.7185 us (tt) | +2.281 us (+19%) | schematic | met on the schematic |
+| Calibrated deasserted count from target, default window = 2 (32 cycles) | at most 5 % | 0 % (tt) | +5 % (+100%) | schematic | met on the schematic |
+| Enable to calibration done, default window = 2 (32 cycles) | at most 12 us | 9.7185 us (tt) | +2.281 us (+19%) | schematic | met on the schematic |
 | Calibrated deasserted count from target | at most 5 % | 1.562 % (tt) | +3.438 % (+69%) | model | met on the schematic |
 | Enable to calibration done | at most 12 us | 9.72 us (tt) | +2.28 us (+19%) | model | met on the schematic |
 | Model against transistors on calibrated read sensitivity, VCELL 1.8 V | at most 0.03 | 0.0057 (ff_hot) | +0.0243 (+81%) | model | met on the schematic |
 | Read sensitivity at VCELL 0.9 V (stretch) | at least 0.15 | -0.0046 (ss_cold) | -0.1546 (-103%) | model | missed on the schematic (stretch) |
 | Bitline leakage with the switches off | at most 1 nA | 0.10161 nA (ff_hot) | +0.8984 nA (+90%) | schematic | met on the schematic |
 | Active power of the analog blocks | at most 150 uW | 139.2 uW (tt) | +10.8 uW (+7%) | schematic | met on the schematic |
-| Power-down current of the analog blocks and column | at most 50 nA | 12.916 nA (tt) | +37.08 nA (+74%) | schematic | met on the schematic |
+| Power-down current of the analog blocks and column, ibias off | at most 50 nA | 12.916 nA (tt) | +37.08 nA (+74%) | schematic | met on the schematic |
 | Self-checking bench of the logic around the model, failed checks | at most 0 | 0 (tt) | +0 | RTL | met |
 | Outputs still unknown after reset | at most 0 | 0 (tt) | +0 | RTL | met |
 | Routed logic, DRC, antenna and unrouted-net violations | at most 0 | 0 (tt) | +0 | routed logic | met |
