@@ -15,11 +15,10 @@ from model.tables import read_cell, read_ring  # noqa: E402
 from model.vcell import critical_vcell, sensitivity_at  # noqa: E402
 from readring import sensitivity, window_cycles  # noqa: E402
 from readring.ngspice import run  # noqa: E402
-from readring.search import CLOCK_PERIOD  # noqa: E402
+from readring.search import CLOCK_PERIOD, DEFAULT_WINDOW  # noqa: E402
 
 ROOT = Path.cwd()
 TARGET = 128
-DEFAULT_WINDOW = 2
 PHASES = np.arange(16) / 16
 JITTER_SIGMAS = 3
 LOW_VCELL = 0.9

@@ -10,6 +10,7 @@ CODES = 32
 FIRST_TRIAL = 0b10000
 CLOCK_PERIOD = 40e-9   # 25 MHz reference clock
 FULL_COUNT = 4095      # the logic's counts saturate here
+DEFAULT_WINDOW = 2     # 32 cycles, the window of the readout and model benches
 VALID, AT_TOP, AT_ZERO, SILENT = range(4)
 
 

@@ -22,7 +22,7 @@ sys.path.insert(0, str(ROOT))
 from model.ring import CODES, Ring  # noqa: E402
 from model.vcell import CRITICAL_SENSITIVITY, NOMINAL_VCELL, critical_vcell, sensitivity_at  # noqa: E402
 from readring.checks import InputError  # noqa: E402
-from readring.search import window_cycles  # noqa: E402
+from readring.search import DEFAULT_WINDOW, window_cycles  # noqa: E402
 from readring.sensitivity import r_squared  # noqa: E402
 
 SCRIPT = "tools/datasheet.py"
@@ -46,8 +46,7 @@ STRETCH_VCELL = 0.9
 STRETCH_CORNER = "ss_cold"
 
 # CONDITIONS OF ROWS
-# what the locked words of a row leave open, added to its title; the readout bench runs window 2
-DEFAULT_WINDOW = 2
+# what the locked words of a row leave open, added to its title
 DEFAULT_WINDOW_TEXT = f"default window = {DEFAULT_WINDOW} ({window_cycles(DEFAULT_WINDOW)} cycles)"
 CONDITIONS = {"readout_count": DEFAULT_WINDOW_TEXT, "readout_time": DEFAULT_WINDOW_TEXT,
               "powerdown_current": "ibias off"}
@@ -297,9 +296,7 @@ class Row:
     def title(self):
         words = re.sub(r"\s*\([^()]*\)\s*$", "", self.spec.about)
         condition = CONDITIONS.get(self.spec.name)
-        if condition is None:
-            return words
-        return re.sub(r",\s*default window$", "", words) + f", {condition}"
+        return words if condition is None else f"{words.removesuffix(', default window')}, {condition}"
 
 
 def build_rows(config, table, values, report):

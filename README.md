@@ -4,7 +4,7 @@ readringmonitor is an on-die SRAM read-current monitor for the SKY130 process. A
 
     S = (f_on - f_off) / f_on
 
-with both frequencies taken at the same leg code. The logic calibrates the leg code so that the deasserted RO runs at 100 MHz, to within one count of the window (1/16 at window = 0, 1/64 at window = 2), then reports the deasserted and asserted counts. The selected row must hold 0 (q low, on the bl side), written through whost while idle, before start. The monitor runs at start-up or on a test request and idles in nanoamps.
+with both frequencies taken at the same leg code. The logic calibrates the leg code so that the deasserted RO runs at 100 MHz, to within one count of the window (1/16 at window = 0, 1/64 at window = 2), then reports the deasserted and asserted counts. The monitor runs at start-up or on a test request and idles in nanoamps.
 
 ## Block diagram
 
